@@ -1,0 +1,44 @@
+# Obelisk-Twin build
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/controller_cosim.so
+RTL := rtl/sar_controller.sv rtl/controller_cosim.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: build sim unit signoff test clean
+
+build: $(COSIM_LIB)
+
+# vlnggen names its library after the first .v source and ignores .sv, so the
+# wrapper is linked in as controller_cosim.v. It also exits with status 0 when
+# Verilator or the compiler fails, so the library itself is checked afterwards.
+# Keep -march=native out of the flags, because gcc 12 miscompiles with it on some hosts.
+$(COSIM_LIB): $(RTL)
+	@echo "cosim: building $@ with Verilator through ngspice vlnggen"
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/controller_cosim.sv $(COSIM_DIR)/controller_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module controller_cosim -Wall \
+		controller_cosim.v ../../rtl/sar_controller.sv > vlnggen.log 2>&1 < /dev/null
+	@test -f $@ || { tail -n 40 $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen made no $@"; exit 1; }
+	@echo "cosim: $@ ready"
+
+# six conversions at tt, codes beside the ideal ones
+sim: build
+	signoff sim signoff/obelisk.toml conv6 --corner tt
+
+# measurement scripts
+unit:
+	python3 -m pytest -q tests
+
+# every configuration, then the open items
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff: $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "signoff: open items (signoff/pending)"; cat signoff/pending; exit $$status
+
+test: build unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of Obelisk-Twin was reviewed before any circuit existed, and a second round of cases was
+raised against the plan and the specification later. Each finding below gives the failing case,
+its severity, the fix (or the reason for none) and the test or run that covers it. Runs named
+``conv6``, ``strike``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``strike8`` and ``track`` are
+the benches of ``signoff/obelisk.toml``, run by ``signoff run`` at the corners that their rows name.
+A finding whose covering test is not built yet says so, and stands in ``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - critical
+     - At ss, 1.62 V and -40 C a regular-Vt transmission gate does not conduct near mid-supply
+       (NMOS Vth 0.92 V, PMOS 1.09 V at 0.81 V), so tracking takes hundreds of ns against a
+       62.5 ns window and each sample keeps part of the previous one.
+     - Input switches of nfet_01v8_lvt (L of 0.5 um or more) and pfet_01v8_lvt, sized at
+       VDD/2 and ss_cold. The PMOS n-well arrangement was changed again after case R2-1.
+     - ``track`` (tau_max_ns, tau_spread_ns) at every corner; ``conv6`` and ``strike`` at
+       ss_cold.
+   * - DR-2
+     - high
+     - One top-switch unit carried the whole array, and at VCM = 2/3 VDD neither of its devices
+       conducted at ss_cold. After a full-scale step a weak top switch lets the top plate reach
+       about 2.1 V at 1.62 V when tracking starts.
+     - VCM = 0.8 VDD, top-switch conductance at least that of all bit switches of a side, and
+       the track-start order: drivers off, top switches closed, then input switches closed.
+     - ``track`` (top_peak_over_v at most 0.3 V); ``conv_alt``, a conversion run that
+       alternates between -1.1 V and +1.1 V.
+   * - DR-3
+     - high
+     - At VCM = 2/3 VDD the comparator common mode is 0.88 V at 1.62 V, leaving about 0.15 V of
+       overdrive at ss_cold, and less in a first frame with VCM unsettled.
+     - VCM = 0.8 VDD, which puts the common mode at 1.10 V to 1.22 V.
+     - ``tdec`` at ss_cold and ss_hot; ``conv6`` at every corner.
+   * - DR-4
+     - high
+     - The wake-up time constant left out both arrays on VCM and the passive corners, so VCM was
+       170 to 320 mV short at the first sample and the first good word came at 2.09 us.
+     - 150 kOhm divider at 0.8 VDD (24 kOhm Thevenin), tau under 0.3 us at every corner.
+     - ``wake`` at every corner, starting VCM and both top plates at 0 V. The start from VDD is
+       one of the crossing runs, which are not built yet (pending).
+   * - DR-5
+     - high
+     - VALID pulsed only when CODE changed, so the strike bench's three equal words showed VALID
+       low in both struck frames, and a wake at code 0 never showed VALID.
+     - VALID is high for one cycle after every frame that yields a word.
+     - ``strike`` (three frames of code 130). The logic bench case with two equal words in a
+       row comes with the controller bench (pending).
+   * - DR-6
+     - high
+     - The bit is not DA, because DA = 1 means the DAC is above the input. A strike on the
+       winning node would reinforce the right bit and nothing would disagree.
+     - The bit is stated as not DA. The strike is drawn to ground from the drain of the input
+       device gated by TOPP (A's in+ device, B's in- device).
+     - ``strike`` prints the struck node's lowest voltage with DA and DB in the struck cycle.
+   * - DR-7
+     - high
+     - With 8/0.5 um inputs and 2/0.15 um latch NMOS the offset difference is 6.0 mV, on the
+       limit, and a 30-sample sigma spreads by 13 %.
+     - Input pair near 16/0.5 um, latch NMOS at least 4/0.15 um, latch PMOS at least
+       2/0.15 um, all regular Vt. The difference is budgeted at 4.3 mV.
+     - ``offset`` with 30 fixed-seed samples at tt; ``tdec`` for the added capacitance.
+   * - DR-8
+     - medium
+     - A START pulse during wake-up was dropped, so no frame ever began.
+     - A pending START is kept through wake-up and busy frames.
+     - Logic bench case (START at cycle 5 after release, VALID at cycle 51), which comes with
+       the controller bench (pending). ``conv6`` and ``wake`` hold START high from before the
+       release.
+   * - DR-9
+     - medium
+     - A strike in A and then one in B at the re-decision give the opposite disagreement, and
+       the plan took DA without UPSET.
+     - The opposite disagreement sets UPSET and the bit is decided once more, or the frame gives
+       no word when no cycle is left.
+     - Logic bench cases (1,0) then (1,0), (1,0) then (0,1), (0,1) then (1,1), with the
+       controller bench (pending); ``strike8``.
+   * - DR-10
+     - medium
+     - Timing the SR latch output fails when two decisions agree, because it does not move.
+     - Decisions at -20, +1, +20 and -1 mV, timing only the output that must move. A missing
+       edge fails the run.
+     - ``tdec``.
+   * - DR-11
+     - medium
+     - A regular PMOS pull-up from VREF has 0.26 V of overdrive at ss and -40 C, which puts the
+       2 ns DAC settling at risk.
+     - pfet_01v8_lvt pull-up.
+     - ``conv6`` at ss_cold.
+   * - DR-12
+     - low
+     - XSPICE bridges drive 1.0 V high and delay 1 ns by default.
+     - Bridge high level {vdd}, rise, fall and delay set explicitly.
+     - ``conv6`` (the drivers see full-swing inputs).
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - high
+     - With the input switch's PMOS n-well tied to the signal side, an open switch at
+       VINP = 0.21 V whose bottom plate the driver takes to VREF = 1.2 V has its drain junction
+       forward biased by about 1 V, so VREF feeds the input and the substrate. Tying the well to
+       the bottom plate fails the same way at the other end of the range.
+     - See the input switch in the datasheet.
+     - ``track`` (off_leak_ua, the open switch's current at both ends of the input range with
+       the bottom plate at 0 V and at VREF).
+   * - R2-2
+     - high
+     - The strike figures counted only struck frames without UPSET. A false UPSET in every
+       frame, from a DAC not yet settled at the first decision, would let both strike rows pass
+       although the pair never saw the strike.
+     - A strike counts as missed when the unstruck frame ends with UPSET high, and when DA and
+       DB do not differ in the struck cycle.
+     - ``strike`` (missed, unstruck_upset); the decoder's tests in ``tests/test_words.py``.

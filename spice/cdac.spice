@@ -1,0 +1,70 @@
+* Binary MIM capacitor array, one side
+
+* Every unit is its own cap_mim_m3_1 instance, so each draws its own mismatch.
+* The MIM top plate (c0) faces the comparator, the metal-3 bottom plate the drivers.
+.subckt cdac_u1 TOP BOT
+xc TOP BOT sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends cdac_u1
+
+.subckt cdac_u2 TOP BOT
+x0 TOP BOT cdac_u1
+x1 TOP BOT cdac_u1
+.ends cdac_u2
+
+.subckt cdac_u4 TOP BOT
+x0 TOP BOT cdac_u2
+x1 TOP BOT cdac_u2
+.ends cdac_u4
+
+.subckt cdac_u8 TOP BOT
+x0 TOP BOT cdac_u4
+x1 TOP BOT cdac_u4
+.ends cdac_u8
+
+.subckt cdac_u16 TOP BOT
+x0 TOP BOT cdac_u8
+x1 TOP BOT cdac_u8
+.ends cdac_u16
+
+.subckt cdac_u32 TOP BOT
+x0 TOP BOT cdac_u16
+x1 TOP BOT cdac_u16
+.ends cdac_u32
+
+.subckt cdac_u64 TOP BOT
+x0 TOP BOT cdac_u32
+x1 TOP BOT cdac_u32
+.ends cdac_u64
+
+.subckt cdac_u128 TOP BOT
+x0 TOP BOT cdac_u64
+x1 TOP BOT cdac_u64
+.ends cdac_u128
+
+.subckt cdac TOP B7 B6 B5 B4 B3 B2 B1 B0 BD
+
+* bit units, 256 in all with the dummy
+x7 TOP B7 cdac_u128
+x6 TOP B6 cdac_u64
+x5 TOP B5 cdac_u32
+x4 TOP B4 cdac_u16
+x3 TOP B3 cdac_u8
+x2 TOP B2 cdac_u4
+x1 TOP B1 cdac_u2
+x0 TOP B0 cdac_u1
+xd TOP BD cdac_u1
+
+* estimated wire loads
+* Top-plate routing across the array, about 0.4 fF per unit (estimate).
+cw_top TOP 0 100f
+* Bottom-plate routing to the drivers, about 0.3 fF per unit (estimate).
+cw_b7 B7 0 38f
+cw_b6 B6 0 19f
+cw_b5 B5 0 10f
+cw_b4 B4 0 5f
+cw_b3 B3 0 3f
+cw_b2 B2 0 2f
+cw_b1 B1 0 1f
+cw_b0 B0 0 1f
+cw_bd BD 0 1f
+.ends cdac

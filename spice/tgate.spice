@@ -1,0 +1,20 @@
+* Input switch unit
+
+.subckt tgate A B EN ENB VDD VSS
+
+* pass the input
+* Both devices are LVT because regular-Vt gates leave a dead band near mid-supply at ss, 1.62 V, -40 C.
+xmn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1/8 of the MSB, L 0.5 for lower leakage
+xmp A ENB B WELL sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 3x NMOS, flattens the mid-range dip
+
+* steer the n-well
+* The well follows A while the switch is closed and goes to VDD when it opens. A well left on
+* either terminal is forward biased by up to 1.2 V once a driver takes the plate to VREF or VSS.
+xmwn WELL EN A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, lower input range
+xmwp WELL ENB A WELL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, upper input range
+xmwh WELL EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits VDD-to-input current while EN crosses
+
+* add the well capacitance
+* n-well to substrate, about 8 um by 4 um with its edge (estimate).
+cw_well WELL VSS 5f
+.ends tgate
