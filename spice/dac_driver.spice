@@ -7,8 +7,8 @@
 * The pull-up matches the pull-down, because comparator kickback moves a floating top plate by
 * the impedance under its bottom plates. With a weak pull-up the two plates moved apart by a
 * code-dependent offset of up to 15 mV.
-xmpi RAIL IN VREF WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with xmpe about 2 kOhm at ss_cold, close to the pull-down
-xmpe OUT ENB RAIL WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xmpi
+xmpi RAIL IN VREF WELL sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ with xmpe about 3 kOhm at ss_cold
+xmpe OUT ENB RAIL WELL sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmpi
 
 * pull down to VSS
 xmne OUT EN SINK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.7 kOhm with xmni at ss_cold
