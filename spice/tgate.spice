@@ -11,7 +11,7 @@ xmp A ENB B WELL sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=1
 * The well follows A while the switch is closed and goes to VDD when it opens. A well left on
 * either terminal is forward biased by up to 1.2 V once a driver takes the plate to VREF or VSS.
 xmwn WELL EN A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, lower input range
-xmwp WELL ENB A WELL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, upper input range
+xmwp WELL ENB A WELL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ upper input range, regular Vt and long because it sees VDD to the input while open
 xmwh WELL EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits VDD-to-input current while EN crosses
 
 * add the well capacitance
