@@ -122,8 +122,11 @@ Second round
      - With the input switch's PMOS n-well tied to the signal side, an open switch at
        VINP = 0.21 V whose bottom plate the driver takes to VREF = 1.2 V has its drain junction
        forward biased by about 1 V, so VREF feeds the input and the substrate. Tying the well to
-       the bottom plate fails the same way at the other end of the range.
-     - See the input switch in the datasheet.
+       the bottom plate fails the same way at the other end of the range. Hand runs of one unit
+       drew 56 uA to 1.3 mA with the well on the input and 4 to 8 mA with it on the plate.
+     - The n-well of each input switch follows the input through small switches while the
+       switch is closed and is pulled to VDD when it opens. An open switch leaks under 1 nA at
+       both ends of the range, with the plate at 0 V or at VREF.
      - ``track`` (off_leak_ua, the open switch's current at both ends of the input range with
        the bottom plate at 0 V and at VREF).
    * - R2-2

@@ -46,14 +46,41 @@ clocks after that.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/obelisk.toml` (run `ci-2026-12-22`, the
-CI run of this revision, logs under `build/signoff/obelisk/`) on the schematic: first-cut
-transistors with junction areas and estimated wire loads, no layout yet. No figure comes from an
-extracted layout or from the model, since neither exists yet.
+Every figure below is on the schematic: first-cut transistors with junction areas and estimated
+wire loads. No figure comes from an extracted layout or from the model yet, because neither
+exists. Each figure was made by `signoff sim signoff/obelisk.toml BENCH --corner CORNER` on this
+revision on 2026-12-22 (offset with `--samples 30`), one run for each bench and corner listed.
+`make test` runs them all again through `signoff run`.
 
-| Row | Limit | Figure | Corners | Source |
-|---|---|---|---|---|
-| conversion_typ: six conversions, worst error | 1 LSB | see `signoff/results.md` | tt | schematic |
+| Row | Limit | Figure | Bench and corners |
+|---|---|---|---|
+| conversion_typ | at most 1 LSB | 0 LSB | conv6, tt |
+| conversion | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot, 1 LSB at ss_hot | conv6, all four |
+| strike_caught | 0 missed | 0 | strike, all four |
+| strike_code | at most 1 LSB | 0 LSB | strike, all four |
+| offset_difference | sigma at most 6 mV | 2.65 mV | offset, tt, 30 samples |
+| decision_time | at most 4 ns | 1.16 ns at ss_cold, 1.18 ns at ss_hot | tdec |
+| wakeup | at most 2 us | 1.58 us | wake, all four |
+| power | at most 350 uW | 62.8 uW | conv6, tt |
+| sndr | at least 46 dB | not built | model |
+| model_agreement | at most 1 LSB | not built | agree |
+| logic_bench, reset_unknowns | 0 | not built | logic |
+| setup_slack, hold_slack, route_violations | 0 or more, 0 | not built | flow |
+| pd_current (stretch) | at most 5 uA | 8.63 uA, unmet | pdn, ff_hot |
+| strike_all_bits (stretch) | 0 missed | 0 | strike8, all four |
+
+The project adds rows of its own, from the design review.
+
+| Row | Limit | Figure | Bench and corners |
+|---|---|---|---|
+| track_tau | at most 8 ns | 1.40 ns worst (ss_cold) | track, all four |
+| track_tau_spread | at most 0.7 ns | 0.41 ns worst (ss_cold) | track, all four |
+| track_top_peak | at most 0.3 V above VDD | 0.25 V below VDD at worst (ss_cold) | track, all four |
+| track_off_leak | at most 1 uA | 0.025 uA worst (ss_hot) | track, all four |
+| conversion_alternating | at most 1 LSB | 0 LSB | conv_alt, tt and ss_cold |
+| strike_false_upset | 0 | 0 | strike, all four |
+
+Rows not yet met or not yet built are listed in `signoff/pending` with their reason.
 
 ## Commands
 
