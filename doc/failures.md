@@ -76,3 +76,12 @@ time a 20 mV decision had already regenerated, so the struck node had no path to
 A block run with strikes in 0.15 ns steps showed that a strike from 0.3 ns before to 0.2 ns after
 the comparator clock rises flips an undisturbed decision at every corner. The strikes now land
 0.15 ns after the clock pin falls, as the comparator clock rises.
+
+## Power-down current
+
+**25.5 uA in power-down at ff_hot against the 5 uA stretch limit.** The LVT PMOS that ties each
+input switch's n-well to the input leaked 0.42 uA from VDD into the input with VDD across it,
+40 units in all, whenever the switch was open. It is now a regular-Vt device of L = 0.5 um, which
+brought the figure to 8.6 uA (pdn at ff_hot) and the conversion power at ff_hot from 130 uW to
+101 uW. What remains is mainly the off PMOS of the clock generator's wide buffers (about 5 uA) and
+of the comparators' clock buffers (1.2 uA). This is the first of the recorded attempts on the row.
