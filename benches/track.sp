@@ -1,4 +1,5 @@
 Front-end tracking, top-plate peak and open-switch leakage
+.include ../spice/obelisk_adc.spice
 
 * set timing and levels
 .param period=31.25n
@@ -71,94 +72,12 @@ cclkc clkc vss 20f
 * divide VDD for VCM
 xdivider vdd vss pdb vcm cm_divider
 
-* build the P side
-xcdacp topp bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd cdac
-xtopp topp vcm top_en top_enb vdd vss top_switch
-xsp7a inp bp7 in_en in_enb vdd vss tgate
-xsp7b inp bp7 in_en in_enb vdd vss tgate
-xsp7c inp bp7 in_en in_enb vdd vss tgate
-xsp7d inp bp7 in_en in_enb vdd vss tgate
-xsp7e inp bp7 in_en in_enb vdd vss tgate
-xsp7f inp bp7 in_en in_enb vdd vss tgate
-xsp7g inp bp7 in_en in_enb vdd vss tgate
-xsp7h inp bp7 in_en in_enb vdd vss tgate
-xsp6a inp bp6 in_en in_enb vdd vss tgate
-xsp6b inp bp6 in_en in_enb vdd vss tgate
-xsp6c inp bp6 in_en in_enb vdd vss tgate
-xsp6d inp bp6 in_en in_enb vdd vss tgate
-xsp5a inp bp5 in_en in_enb vdd vss tgate
-xsp5b inp bp5 in_en in_enb vdd vss tgate
-xsp4 inp bp4 in_en in_enb vdd vss tgate
-xsp3 inp bp3 in_en in_enb vdd vss tgate
-xsp2 inp bp2 in_en in_enb vdd vss tgate
-xsp1 inp bp1 in_en in_enb vdd vss tgate
-xsp0 inp bp0 in_en in_enb vdd vss tgate
-xspd inp bpd in_en in_enb vdd vss tgate
-xdp7a vref vss dacp drv_en drv_enb bp7 dac_driver
-xdp7b vref vss dacp drv_en drv_enb bp7 dac_driver
-xdp7c vref vss dacp drv_en drv_enb bp7 dac_driver
-xdp7d vref vss dacp drv_en drv_enb bp7 dac_driver
-xdp7e vref vss dacp drv_en drv_enb bp7 dac_driver
-xdp7f vref vss dacp drv_en drv_enb bp7 dac_driver
-xdp7g vref vss dacp drv_en drv_enb bp7 dac_driver
-xdp7h vref vss dacp drv_en drv_enb bp7 dac_driver
-xdp6a vref vss dacp drv_en drv_enb bp6 dac_driver
-xdp6b vref vss dacp drv_en drv_enb bp6 dac_driver
-xdp6c vref vss dacp drv_en drv_enb bp6 dac_driver
-xdp6d vref vss dacp drv_en drv_enb bp6 dac_driver
-xdp5a vref vss dacp drv_en drv_enb bp5 dac_driver
-xdp5b vref vss dacp drv_en drv_enb bp5 dac_driver
-xdp4 vref vss dacp drv_en drv_enb bp4 dac_driver
-xdp3 vref vss dacp drv_en drv_enb bp3 dac_driver
-xdp2 vref vss dacp drv_en drv_enb bp2 dac_driver
-xdp1 vref vss dacp drv_en drv_enb bp1 dac_driver
-xdp0 vref vss dacp drv_en drv_enb bp0 dac_driver
-xdpd vref vss vdd drv_en drv_enb bpd dac_driver
-
-* build the N side
-* It carries the opposite charge into VCM, as it does in the converter.
-xcdacn topn bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd cdac
-xtopn topn vcm top_en top_enb vdd vss top_switch
-xsn7a inn bn7 in_en in_enb vdd vss tgate
-xsn7b inn bn7 in_en in_enb vdd vss tgate
-xsn7c inn bn7 in_en in_enb vdd vss tgate
-xsn7d inn bn7 in_en in_enb vdd vss tgate
-xsn7e inn bn7 in_en in_enb vdd vss tgate
-xsn7f inn bn7 in_en in_enb vdd vss tgate
-xsn7g inn bn7 in_en in_enb vdd vss tgate
-xsn7h inn bn7 in_en in_enb vdd vss tgate
-xsn6a inn bn6 in_en in_enb vdd vss tgate
-xsn6b inn bn6 in_en in_enb vdd vss tgate
-xsn6c inn bn6 in_en in_enb vdd vss tgate
-xsn6d inn bn6 in_en in_enb vdd vss tgate
-xsn5a inn bn5 in_en in_enb vdd vss tgate
-xsn5b inn bn5 in_en in_enb vdd vss tgate
-xsn4 inn bn4 in_en in_enb vdd vss tgate
-xsn3 inn bn3 in_en in_enb vdd vss tgate
-xsn2 inn bn2 in_en in_enb vdd vss tgate
-xsn1 inn bn1 in_en in_enb vdd vss tgate
-xsn0 inn bn0 in_en in_enb vdd vss tgate
-xsnd inn bnd in_en in_enb vdd vss tgate
-xdn7a vref vss dacn drv_en drv_enb bn7 dac_driver
-xdn7b vref vss dacn drv_en drv_enb bn7 dac_driver
-xdn7c vref vss dacn drv_en drv_enb bn7 dac_driver
-xdn7d vref vss dacn drv_en drv_enb bn7 dac_driver
-xdn7e vref vss dacn drv_en drv_enb bn7 dac_driver
-xdn7f vref vss dacn drv_en drv_enb bn7 dac_driver
-xdn7g vref vss dacn drv_en drv_enb bn7 dac_driver
-xdn7h vref vss dacn drv_en drv_enb bn7 dac_driver
-xdn6a vref vss dacn drv_en drv_enb bn6 dac_driver
-xdn6b vref vss dacn drv_en drv_enb bn6 dac_driver
-xdn6c vref vss dacn drv_en drv_enb bn6 dac_driver
-xdn6d vref vss dacn drv_en drv_enb bn6 dac_driver
-xdn5a vref vss dacn drv_en drv_enb bn5 dac_driver
-xdn5b vref vss dacn drv_en drv_enb bn5 dac_driver
-xdn4 vref vss dacn drv_en drv_enb bn4 dac_driver
-xdn3 vref vss dacn drv_en drv_enb bn3 dac_driver
-xdn2 vref vss dacn drv_en drv_enb bn2 dac_driver
-xdn1 vref vss dacn drv_en drv_enb bn1 dac_driver
-xdn0 vref vss dacn drv_en drv_enb bn0 dac_driver
-xdnd vref vss vss drv_en drv_enb bnd dac_driver
+* build both sides as in the converter
+* The N side carries the opposite charge into VCM, as it does in the converter.
+xp inp topp dacp dacp dacp dacp dacp dacp dacp dacp vdd vdd vref vss vcm
++ top_en top_enb in_en in_enb drv_en drv_enb obelisk_side
+xn inn topn dacn dacn dacn dacn dacn dacn dacn dacn vss vdd vref vss vcm
++ top_en top_enb in_en in_enb drv_en drv_enb obelisk_side
 
 * hold switches open at both input ends, plate at VSS and at VREF
 * Each fixture is one unit held open, its plate held by a source that reads the current.
@@ -180,7 +99,7 @@ vplate4 plate4 0 {vref}
 
 .tran 0.1n 1500n 0 0.25n
 .save v(track) v(drv_en) v(drv_enb) v(top_en) v(top_enb) v(in_en) v(in_enb)
-+ v(topp) v(topn) v(bp7) v(bn7) i(vplate1) i(vplate2) i(vplate3) i(vplate4)
++ v(topp) v(topn) v(xp.b7) v(xn.b7) i(vplate1) i(vplate2) i(vplate3) i(vplate4)
 
 * time the phases at the second track start and sample
 .meas tran drv_off trig v(track) val={vdd/2} rise=1 td=650n targ v(drv_en) val={vdd/2} fall=1 td=650n
@@ -202,18 +121,18 @@ vplate4 plate4 0 {vref}
 .meas tran top_peak_over_v param='max(peak_p,peak_n)-vdd'
 
 * take each tracking tau as its 10 to 90 % time over ln 9
-.meas tran rise_p0 trig v(bp7) val={v0-0.8*half_step} rise=1 td=1230n targ v(bp7) val={v0+0.8*half_step} rise=1 td=1230n
-.meas tran rise_p1 trig v(bp7) val={v1-0.8*half_step} rise=1 td=1280n targ v(bp7) val={v1+0.8*half_step} rise=1 td=1280n
-.meas tran rise_p2 trig v(bp7) val={v2-0.8*half_step} rise=1 td=1330n targ v(bp7) val={v2+0.8*half_step} rise=1 td=1330n
-.meas tran rise_p3 trig v(bp7) val={v3-0.8*half_step} rise=1 td=1380n targ v(bp7) val={v3+0.8*half_step} rise=1 td=1380n
-.meas tran rise_p4 trig v(bp7) val={v4-0.8*half_step} rise=1 td=1430n targ v(bp7) val={v4+0.8*half_step} rise=1 td=1430n
-.meas tran rise_p5 trig v(bp7) val={v5-0.8*half_step} rise=1 td=1480n targ v(bp7) val={v5+0.8*half_step} rise=1 td=1480n
-.meas tran fall_n0 trig v(bn7) val={2*cm-v0+0.8*half_step} fall=1 td=1230n targ v(bn7) val={2*cm-v0-0.8*half_step} fall=1 td=1230n
-.meas tran fall_n1 trig v(bn7) val={2*cm-v1+0.8*half_step} fall=1 td=1280n targ v(bn7) val={2*cm-v1-0.8*half_step} fall=1 td=1280n
-.meas tran fall_n2 trig v(bn7) val={2*cm-v2+0.8*half_step} fall=1 td=1330n targ v(bn7) val={2*cm-v2-0.8*half_step} fall=1 td=1330n
-.meas tran fall_n3 trig v(bn7) val={2*cm-v3+0.8*half_step} fall=1 td=1380n targ v(bn7) val={2*cm-v3-0.8*half_step} fall=1 td=1380n
-.meas tran fall_n4 trig v(bn7) val={2*cm-v4+0.8*half_step} fall=1 td=1430n targ v(bn7) val={2*cm-v4-0.8*half_step} fall=1 td=1430n
-.meas tran fall_n5 trig v(bn7) val={2*cm-v5+0.8*half_step} fall=1 td=1480n targ v(bn7) val={2*cm-v5-0.8*half_step} fall=1 td=1480n
+.meas tran rise_p0 trig v(xp.b7) val={v0-0.8*half_step} rise=1 td=1230n targ v(xp.b7) val={v0+0.8*half_step} rise=1 td=1230n
+.meas tran rise_p1 trig v(xp.b7) val={v1-0.8*half_step} rise=1 td=1280n targ v(xp.b7) val={v1+0.8*half_step} rise=1 td=1280n
+.meas tran rise_p2 trig v(xp.b7) val={v2-0.8*half_step} rise=1 td=1330n targ v(xp.b7) val={v2+0.8*half_step} rise=1 td=1330n
+.meas tran rise_p3 trig v(xp.b7) val={v3-0.8*half_step} rise=1 td=1380n targ v(xp.b7) val={v3+0.8*half_step} rise=1 td=1380n
+.meas tran rise_p4 trig v(xp.b7) val={v4-0.8*half_step} rise=1 td=1430n targ v(xp.b7) val={v4+0.8*half_step} rise=1 td=1430n
+.meas tran rise_p5 trig v(xp.b7) val={v5-0.8*half_step} rise=1 td=1480n targ v(xp.b7) val={v5+0.8*half_step} rise=1 td=1480n
+.meas tran fall_n0 trig v(xn.b7) val={2*cm-v0+0.8*half_step} fall=1 td=1230n targ v(xn.b7) val={2*cm-v0-0.8*half_step} fall=1 td=1230n
+.meas tran fall_n1 trig v(xn.b7) val={2*cm-v1+0.8*half_step} fall=1 td=1280n targ v(xn.b7) val={2*cm-v1-0.8*half_step} fall=1 td=1280n
+.meas tran fall_n2 trig v(xn.b7) val={2*cm-v2+0.8*half_step} fall=1 td=1330n targ v(xn.b7) val={2*cm-v2-0.8*half_step} fall=1 td=1330n
+.meas tran fall_n3 trig v(xn.b7) val={2*cm-v3+0.8*half_step} fall=1 td=1380n targ v(xn.b7) val={2*cm-v3-0.8*half_step} fall=1 td=1380n
+.meas tran fall_n4 trig v(xn.b7) val={2*cm-v4+0.8*half_step} fall=1 td=1430n targ v(xn.b7) val={2*cm-v4-0.8*half_step} fall=1 td=1430n
+.meas tran fall_n5 trig v(xn.b7) val={2*cm-v5+0.8*half_step} fall=1 td=1480n targ v(xn.b7) val={2*cm-v5-0.8*half_step} fall=1 td=1480n
 .meas tran tau_max_ns param='1e9/log(9)*max(max(max(rise_p0,rise_p1),max(rise_p2,rise_p3)),max(max(rise_p4,rise_p5),max(max(fall_n0,fall_n1),max(max(fall_n2,fall_n3),max(fall_n4,fall_n5)))))'
 .meas tran tau_min_ns param='1e9/log(9)*min(min(min(rise_p0,rise_p1),min(rise_p2,rise_p3)),min(min(rise_p4,rise_p5),min(min(fall_n0,fall_n1),min(min(fall_n2,fall_n3),min(fall_n4,fall_n5)))))'
 .meas tran tau_spread_ns param='tau_max_ns-tau_min_ns'
