@@ -25,7 +25,8 @@ $(COSIM_LIB): $(RTL)
 
 # six conversions at tt, codes beside the ideal ones
 sim: build
-	signoff sim signoff/obelisk.toml conv6 --corner tt
+	signoff sim signoff/obelisk.toml conv6 --corner tt --out build/sim
+	@grep -h "^frame" build/sim/spec/conv6/tt/post.log
 
 # measurement scripts
 unit:

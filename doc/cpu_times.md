@@ -14,11 +14,12 @@ the words after a run takes under a second and is not included.
 | strike | tt | 139 | 2.76 us |
 | strike8 | tt | 318 | 4.77 us |
 | wake | tt | 108 | 2.3 us |
-| track | tt | 51 | 1.5 us |
+| track | tt | 51 to 75 | 1.5 us |
 | offset | tt, one sample | 4 to 6 | 20 single decisions |
 | tdec | ss_cold | 1 | 113 ns |
 | pdn | ff_hot | 15 | 1 us |
 
-The longest single run is strike8, at about 5.5 minutes, under the 8-minute limit for any run.
+Run alone, `make sim` (conv6 at tt) took 268 s of processor time, so the shared bus cost
+little. The longest single run is strike8, at about 5.5 minutes, under the 8-minute limit for any run.
 A whole `signoff run` holds about 4,100 s of runs, which is about 9 minutes on eight cores
 before the planted fault and the build. The controller library builds in about 7 s.
