@@ -7,7 +7,7 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 
 * conversion common mode of the top plates
-vcm cm 0 {0.8*vdd + (vref/2 - vdd/2)*0.94}
+vcm cm 0 {0.625*vdd + (vref/2 - vdd/2)*0.94}
 
 * differential input, split about the common mode
 vinp inp_source cm {vin/2}

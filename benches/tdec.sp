@@ -5,7 +5,7 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 
 * conversion common mode of the top plates
-vcm cm 0 {0.8*vdd + (vref/2 - vdd/2)*0.94}
+vcm cm 0 {0.625*vdd + (vref/2 - vdd/2)*0.94}
 
 * differential input, -20, +1, +20 and -1 mV
 * Each step lands 2.7 ns after CLKC falls, so the top plates settle for 12.7 ns (26 time constants) before the next evaluation.

@@ -38,7 +38,7 @@ xmp2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 
 * comparator A, direct inputs
 xclka VDD VSS CLKC CLKA cmp_clock_buffer
-xa VDD VSS CLKA TOPP TOPN OUTPA OUTNA strongarm
+xa VDD VSS CLKA TOPP TOPN OUTPA OUTNA DIPA DINA strongarm
 xbufpa VDD VSS OUTPA RESETA cmp_output_buffer
 xbufna VDD VSS OUTNA SETA cmp_output_buffer
 xsra VDD VSS SETA RESETA DA QBA cmp_sr_latch
@@ -46,7 +46,7 @@ xsra VDD VSS SETA RESETA DA QBA cmp_sr_latch
 * comparator B, crossed inputs and the other output
 * B's INN is TOPP and DB is set from B's OUTP, so DB follows DA when both decide alike.
 xclkb VDD VSS CLKC CLKB cmp_clock_buffer
-xb VDD VSS CLKB TOPN TOPP OUTPB OUTNB strongarm
+xb VDD VSS CLKB TOPN TOPP OUTPB OUTNB DIPB DINB strongarm
 xbufpb VDD VSS OUTPB SETB cmp_output_buffer
 xbufnb VDD VSS OUTNB RESETB cmp_output_buffer
 xsrb VDD VSS SETB RESETB DB QBB cmp_sr_latch

@@ -1,12 +1,12 @@
 * StrongARM latch comparator
 
-.subckt strongarm VDD VSS CLK INP INN OUTP OUTN
+.subckt strongarm VDD VSS CLK INP INN OUTP OUTN DIP DIN
 
 * tail switch
 xm0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide and short, so the pair integrates fast at ss
 
 * input pair
-xm1 DIP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ regular Vt, 8 um2 for about 1.4 mV sigma per device
+xm1 DIP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ regular Vt, 8 um2 for offset; 0.1 V of overdrive at ss_cold still decides in 1.4 ns
 xm2 DIN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm1
 
 * cross-coupled latch
