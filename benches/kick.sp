@@ -86,7 +86,7 @@ xcmp vdd vss clkc topp topn da db cmp_pair
 * Each trial tracks at the operating point, samples and takes one decision, read before the
 * next rising edge would be. DA high means the DAC lies above the input. Both comparators'
 * trip points are bracketed at once, each probe halving the wider bracket.
-let span = 16m
+let span = 4m
 let resolution = 20u
 let search_failed = 0
 let shift_lsb = 0

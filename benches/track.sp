@@ -95,7 +95,7 @@ vplate3 plate3 0 0
 vplate4 plate4 0 {vref}
 
 * start VCM and the top plates settled, as after wake-up
-.ic v(vcm)={0.8*vdd} v(topp)={0.8*vdd} v(topn)={0.8*vdd}
+.ic v(vcm)={0.625*vdd} v(topp)={0.625*vdd} v(topn)={0.625*vdd}
 
 .tran 0.1n 1500n 0 0.25n
 .save v(track) v(drv_en) v(drv_enb) v(top_en) v(top_enb) v(in_en) v(in_enb)

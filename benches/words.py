@@ -138,7 +138,8 @@ def show(frames_seen):
 def conversion(frames_seen, count):
     if len(frames_seen) != count:
         raise RunError(f"{len(frames_seen)} whole frames in the run, {count} expected")
-    return {"err_lsb": max(frame.error_lsb for frame in frames_seen)}
+    return {"err_lsb": max(frame.error_lsb for frame in frames_seen),
+            "wrong_codes": sum(frame.error_lsb != 0 for frame in frames_seen)}
 
 
 def first_valid(frames_seen, table):

@@ -102,6 +102,19 @@ def test_conversion_worst_in_both_orders(tmp_path, capsys):
     assert figures(capsys)["err_lsb"] == 3
 
 
+def test_wrong_codes_counted_beside_transitions(tmp_path, capsys):
+    # A quarter LSB either side of the 127 to 128 transition, one code off on the upper side.
+    lsb = 2 * 1.2 / 256
+    stimulus = [{"vd": 0.25 * lsb, "code": 127}, {"vd": -0.25 * lsb, "code": 127}, {"vd": 0.75 * lsb, "code": 128}]
+    assert run(tmp_path, table_for(stimulus), "conversion", "--frames", "3") == 0
+    found = figures(capsys)
+    assert found["wrong_codes"] == 1
+    assert found["err_lsb"] == 1
+    flipped = [{"vd": 0.25 * lsb, "code": 128}, {"vd": -0.25 * lsb, "code": 128}, {"vd": 0.75 * lsb, "code": 127}]
+    assert run(tmp_path, table_for(flipped), "conversion", "--frames", "3") == 0
+    assert figures(capsys)["wrong_codes"] == 2
+
+
 def test_swapped_input_sign_is_seen(tmp_path, capsys):
     # A code for -0.66 V where +0.66 V was applied is far off, not within 1 LSB.
     code = words.Frame(0, -0.66, 2 * 1.2 / 256).ideal
