@@ -5,13 +5,32 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 NO_WORD_LSB = 255
 BITS = 8
+FIRST_CYCLE, LAST_CYCLE = 2, 15
+READ_BEFORE_EDGE = 1e-9
 
 COLUMNS = ["time", "v(vdd)", "v(vref)", "v(pd)", "v(vinp)", "v(vinn)", "v(valid)", "v(upset)",
            "v(xadc.track)", "v(xadc.da)", "v(xadc.db)"] + [f"v(code{bit})" for bit in range(BITS)]
+
+# struck nets of cmp_pair and their twins
+TWINS = {"dipa": "dina", "dina": "dipa", "outpa": "outna", "outna": "outpa",
+         "dipb": "dinb", "dinb": "dipb", "outpb": "outnb", "outnb": "outpb"}
+
+# Both nets of a pair are precharged to VDD while the comparator clock is low. A name that is not a
+# net of cmp_pair gives a new, floating node, which sat at 0 V through a strike at tt.
+PRECHARGED_SHARE = 0.8
+PRECHARGE_CHECK = 2e-9
+
+# At tt a struck net fell 1.68 to 1.80 V below its course in the unstruck frame's matching decision,
+# and 0.98 V where a late strike met a net that the latch was already pulling down. With the strike
+# source on a misspelt node the two courses differed by at most 0.1 V, from the time steps around
+# regeneration, so a net must fall 0.3 V below its course to count as struck.
+MOVED_V = 0.3
+MOVE_WINDOW = (-0.5e-9, 1.5e-9)
+MOVE_STEP = 1e-12
 
 
 class RunError(Exception):
@@ -26,8 +45,7 @@ class Frame:
     word: int = None       # None when the frame gave no word
     upset: bool = False
     valid_at: float = None
-    da: bool = None        # latch outputs at the end of the first decision cycle
-    db: bool = None
+    decisions: dict = field(default_factory=dict)   # cycle: (DA, DB) just before the next rising edge
 
     @property
     def ideal(self):
@@ -38,7 +56,7 @@ class Frame:
         return NO_WORD_LSB if self.word is None else abs(self.word - self.ideal)
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -58,7 +76,7 @@ def read_table(path):
             raise RunError(f"{path}:{number}: a field is not a number") from None
         for name, value in zip(names, values):
             table[name].append(value)
-    if missing := [name for name in COLUMNS if name not in table]:
+    if missing := [name for name in columns if name not in table]:
         raise RunError(f"{path} lacks the columns {' '.join(missing)}")
     if len(table["time"]) < 2:
         raise RunError(f"{path} holds fewer than two time points")
@@ -114,8 +132,9 @@ def frames(table, period):
         vd = value_at(times, table["v(vinp)"], sample) - value_at(times, table["v(vinn)"], sample)
         lsb = 2 * value_at(times, table["v(vref)"], sample) / 256
         frame = Frame(sample, vd, lsb)
-        decided = sample + 0.9 * period
-        frame.da, frame.db = logic("v(xadc.da)", decided), logic("v(xadc.db)", decided)
+        for cycle in range(FIRST_CYCLE, LAST_CYCLE + 1):
+            decided = sample + (cycle - 1) * period - READ_BEFORE_EDGE
+            frame.decisions[cycle] = (logic("v(xadc.da)", decided), logic("v(xadc.db)", decided))
         rises = [moment for moment in valid_rises if abs(moment - end) < period / 2]
         if rises:
             frame.valid_at = rises[0]
@@ -131,13 +150,20 @@ def frames(table, period):
 def show(frames_seen):
     for number, frame in enumerate(frames_seen, 1):
         word = "none" if frame.word is None else f"{frame.word:3d}"
+        da = "".join(str(int(pair[0])) for pair in frame.decisions.values())
+        db = "".join(str(int(pair[1])) for pair in frame.decisions.values())
         print(f"frame {number}: sample {frame.sample * 1e9:9.3f} ns, vd {frame.vd * 1e3:+9.3f} mV, "
-              f"code {word}, ideal {frame.ideal:3d}, upset {int(frame.upset)}, DA {int(frame.da)} DB {int(frame.db)}")
+              f"code {word}, ideal {frame.ideal:3d}, upset {int(frame.upset)}, "
+              f"DA {da} DB {db} (cycles {FIRST_CYCLE} to {LAST_CYCLE})")
+
+
+def expect_frames(frames_seen, count):
+    if len(frames_seen) != count:
+        raise RunError(f"{len(frames_seen)} whole frames in the run, {count} expected")
 
 
 def conversion(frames_seen, count):
-    if len(frames_seen) != count:
-        raise RunError(f"{len(frames_seen)} whole frames in the run, {count} expected")
+    expect_frames(frames_seen, count)
     return {"err_lsb": max(frame.error_lsb for frame in frames_seen)}
 
 
@@ -152,44 +178,175 @@ def first_valid(frames_seen, table):
     raise RunError("no word within 1 LSB of ideal in the run")
 
 
-def strikes(frames_seen, plan):
-    """plan[k] is the number of strikes in frame k; the first frame must be unstruck.
+@dataclass
+class Strike:
+    frame: int             # whole frames of the run counted from 1, the unstruck one first
+    cycle: int
+    node: str
+    reference_cycle: int = None   # the unstruck frame's cycle that decides the same bit
 
-    A strike is missed when its frame gives no word, lacks UPSET, or misses the unstruck code by more
-    than 1 LSB. With a single strike at the first decision, DA must also differ from DB there. An
-    unstruck frame with UPSET set makes every strike count as missed, because the flag then says
-    nothing about strikes."""
-    if len(frames_seen) != len(plan):
-        raise RunError(f"{len(frames_seen)} whole frames in the run, {len(plan)} expected")
-    if plan[0] != 0:
-        raise RunError("the first frame must be the unstruck one")
+    @property
+    def twin(self):
+        return TWINS[self.node]
+
+    @property
+    def label(self):
+        return f"{self.frame}:{self.cycle}:{self.node}"
+
+
+def parse_plan(text, frame_count):
+    """Strikes given as FRAME:CYCLE:NODE, comma separated.
+
+    A caught strike takes the next cycle for its re-decision, so a strike after k others in its
+    frame decides the bit that the unstruck frame decides k cycles earlier."""
+    if not text:
+        raise RunError("no strike plan (--strikes FRAME:CYCLE:NODE,...)")
+    if frame_count is None:
+        raise RunError("no frame count (--frames)")
+    plan, seen = [], set()
+    for entry in text.split(","):
+        fields = entry.strip().split(":")
+        if len(fields) != 3:
+            raise RunError(f"plan entry '{entry}' is not FRAME:CYCLE:NODE")
+        try:
+            frame, cycle = int(fields[0]), int(fields[1])
+        except ValueError:
+            raise RunError(f"plan entry '{entry}' has a frame or cycle that is not a number") from None
+        node = fields[2].lower()
+        if node not in TWINS:
+            raise RunError(f"plan entry '{entry}' names {node}, not a struck net of cmp_pair ({' '.join(TWINS)})")
+        if not 2 <= frame <= frame_count:
+            raise RunError(f"plan entry '{entry}': frame {frame} is not one of the struck frames 2 to {frame_count}")
+        if not FIRST_CYCLE <= cycle <= LAST_CYCLE:
+            raise RunError(f"plan entry '{entry}': cycle {cycle} is not a decision cycle")
+        if (frame, cycle) in seen:
+            raise RunError(f"plan entry '{entry}': a second strike in the same cycle")
+        seen.add((frame, cycle))
+        plan.append(Strike(frame, cycle, node))
+
+    # match each strike with the unstruck decision of its bit
+    plan.sort(key=lambda strike: (strike.frame, strike.cycle))
+    for strike in plan:
+        earlier = sum(1 for other in plan if other.frame == strike.frame and other.cycle < strike.cycle)
+        strike.reference_cycle = strike.cycle - earlier
+        if strike.reference_cycle > FIRST_CYCLE + BITS - 1:
+            raise RunError(f"plan entry '{strike.label}': after {earlier} earlier strikes, cycle "
+                           f"{strike.cycle} decides no bit")
+    return plan
+
+
+def node_columns(plan):
+    names = sorted({strike.node for strike in plan} | {strike.twin for strike in plan})
+    return ["time"] + [f"v(xadc.xcmp.{name})" for name in names]
+
+
+@dataclass
+class Landing:
+    drop_v: float          # greatest fall of the struck net below its unstruck course
+    moment: float
+    struck_v: float        # struck net and its twin then
+    twin_v: float
+
+
+def landing(nodes, table, frames_seen, strike, period):
+    """Check that a strike landed on a live net, and measure how far the net fell."""
+    times = nodes["time"]
+    struck, twin = nodes[f"v(xadc.xcmp.{strike.node})"], nodes[f"v(xadc.xcmp.{strike.twin})"]
+    frame, reference = frames_seen[strike.frame - 1], frames_seen[0]
+    clock_rise = frame.sample + (strike.cycle - FIRST_CYCLE) * period + period / 2
+    cycles_apart = round((frame.sample - reference.sample) / period) + strike.cycle - strike.reference_cycle
+    shift = cycles_apart * period
+    vdd = value_at(table["time"], table["v(vdd)"], clock_rise)
+
+    # check that both nets are precharged
+    before = clock_rise - PRECHARGE_CHECK
+    for name, values in ((strike.node, struck), (strike.twin, twin)):
+        for moment, where in ((before, "struck"), (before - shift, "unstruck")):
+            level = value_at(times, values, moment)
+            if level < PRECHARGED_SHARE * vdd:
+                raise RunError(f"strike {strike.label}: {name} is at {level:.3f} V before the comparator clock "
+                               f"rises in the {where} frame, so it is not a precharged net of cmp_pair")
+
+    # compare the struck net with its course in the unstruck frame
+    found = Landing(-math.inf, 0.0, 0.0, 0.0)
+    steps = round((MOVE_WINDOW[1] - MOVE_WINDOW[0]) / MOVE_STEP)
+    for step in range(steps + 1):
+        moment = clock_rise + MOVE_WINDOW[0] + step * MOVE_STEP
+        level = value_at(times, struck, moment)
+        drop = value_at(times, struck, moment - shift) - level
+        if drop > found.drop_v:
+            found = Landing(drop, moment, level, value_at(times, twin, moment))
+    if found.drop_v < MOVED_V:
+        raise RunError(f"strike {strike.label}: {strike.node} fell at most {found.drop_v * 1e3:.0f} mV below its "
+                       f"course in the unstruck frame, so the strike did not land on it")
+    return found
+
+
+def strikes(frames_seen, plan, landings, rule):
+    """Count the strikes that the pair did not handle.
+
+    Under the rule caught, a strike is missed unless DA and DB differ at the end of its own cycle,
+    and its frame ends with UPSET and a word within 1 LSB of the unstruck code. Under the rule
+    harmless, a strike may flip nothing, so it is missed only when its frame gives no word or one
+    more than 1 LSB off, or when the pair disagreed in its cycle and UPSET stayed low. An unstruck
+    frame with UPSET set makes every strike count as missed, because the flag then says nothing
+    about strikes."""
     reference = frames_seen[0]
     if reference.word is None:
         raise RunError("the unstruck frame gave no word")
-    total = sum(plan)
+
     missed, worst = 0, 0
-    for frame, count in zip(frames_seen[1:], plan[1:]):
-        if count == 0:
-            continue
+    for strike, found in zip(plan, landings):
+        frame = frames_seen[strike.frame - 1]
+        da, db = frame.decisions[strike.cycle]
         error = NO_WORD_LSB if frame.word is None else abs(frame.word - reference.word)
         worst = max(worst, error)
-        seen = frame.da != frame.db if count == 1 else True
-        if frame.word is None or not frame.upset or error > 1 or not seen:
-            missed += count
+        faults = []
+        if frame.word is None:
+            faults.append("no word")
+        elif error > 1:
+            faults.append(f"word {error} LSB off")
+        if rule == "caught":
+            if da == db:
+                faults.append("no disagreement in its cycle")
+            if not frame.upset:
+                faults.append("no UPSET")
+        elif da != db and not frame.upset:
+            faults.append("a disagreement without UPSET")
+        missed += bool(faults)
+        if faults:
+            verdict = "missed: " + ", ".join(faults)
+        elif rule == "caught" or da != db:
+            verdict = "caught"
+        else:
+            verdict = "flipped nothing"
+        print(f"strike {strike.label}: {strike.node} {found.struck_v:.3f} V and {strike.twin} {found.twin_v:.3f} V "
+              f"at {found.moment * 1e9:.3f} ns, {found.drop_v:.3f} V below the unstruck course; "
+              f"DA {int(da)} DB {int(db)} at the end of cycle {strike.cycle}; {verdict}")
     if reference.upset:
-        missed = total
-    return {"missed": missed, "err_lsb": worst, "unstruck_upset": int(reference.upset)}
+        missed = len(plan)
+    return {"missed": missed, "err_lsb": worst, "unstruck_upset": int(reference.upset),
+            "node_drop_min_v": min(found.drop_v for found in landings)}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Decode the ADC's words from a wrdata table.")
     parser.add_argument("mode", choices=["conversion", "wake", "strike"])
-    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "words.txt"))
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    parser.add_argument("--file", default=os.path.join(folder, "words.txt"))
+    parser.add_argument("--nodes", default=os.path.join(folder, "nodes.txt"),
+                        help="struck nets and their twins at every time point (strike)")
     parser.add_argument("--period", type=float, default=31.25e-9, help="bit clock period in seconds")
-    parser.add_argument("--frames", type=int, default=6, help="whole frames expected (conversion)")
-    parser.add_argument("--plan", default="0,1,1", help="strikes in each frame, comma separated (strike)")
+    parser.add_argument("--frames", type=int, help="whole frames expected (conversion, strike)")
+    parser.add_argument("--strikes", help="FRAME:CYCLE:NODE for each strike, comma separated, with frame 1 "
+                        "unstruck (strike)")
+    parser.add_argument("--rule", choices=["caught", "harmless"], default="caught",
+                        help="caught: every strike must be flagged; harmless: a strike may flip nothing (strike)")
     options = parser.parse_args(arguments)
     try:
+        if options.mode != "wake" and options.frames is None:
+            raise RunError("no frame count (--frames)")
+        plan = parse_plan(options.strikes, options.frames) if options.mode == "strike" else None
         table = read_table(options.file)
         seen = frames(table, options.period)
         print(f"words: {len(seen)} whole frames in {options.file}")
@@ -199,7 +356,11 @@ def main(arguments=None):
         elif options.mode == "wake":
             figures = first_valid(seen, table)
         else:
-            figures = strikes(seen, [int(word) for word in options.plan.split(",")])
+            expect_frames(seen, options.frames)
+            nodes = read_table(options.nodes, node_columns(plan))
+            print(f"words: {len(plan)} strikes, nets from {options.nodes}")
+            landings = [landing(nodes, table, seen, strike, options.period) for strike in plan]
+            figures = strikes(seen, plan, landings, options.rule)
     except RunError as error:
         print(f"words: error: {error}", file=sys.stderr)
         return 1

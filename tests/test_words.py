@@ -16,8 +16,16 @@ RELEASE = 150e-9
 FIRST_SAMPLE = 1296.875e-9
 
 
+def decision(frame, sample, moment):
+    """DA and DB at a moment: cycle c's decision shows from S + (c - 2) T + T/2 for one cycle."""
+    cycle = math.floor((moment - sample - PERIOD / 2) / PERIOD) + 2
+    default = (frame.get("da", 0), frame.get("db", 0))
+    return frame.get("cycles", {}).get(cycle, default)
+
+
 def table_for(frames, vref=1.2):
-    """A wrdata table of frames given as dicts: vd, code (None: no word), upset, da, db.
+    """A wrdata table of frames given as dicts: vd, code (None: no word), upset, and da, db for every
+    cycle or cycles = {cycle: (da, db)}.
 
     Frame k samples at S_k = FIRST_SAMPLE + 16 k T, tracks for two cycles before it, and shows its
     word from S_k + 14 T, with VALID high for one cycle when it gave one."""
@@ -44,8 +52,9 @@ def table_for(frames, vref=1.2):
         columns["v(vinp)"].append(VDD / 2 + vd / 2)
         columns["v(vinn)"].append(VDD / 2 - vd / 2)
         columns["v(xadc.track)"].append(VDD * tracking)
-        columns["v(xadc.da)"].append(VDD * frames[deciding].get("da", 0))
-        columns["v(xadc.db)"].append(VDD * frames[deciding].get("db", 0))
+        da, db = decision(frames[deciding], samples[deciding], moment)
+        columns["v(xadc.da)"].append(VDD * da)
+        columns["v(xadc.db)"].append(VDD * db)
         columns["v(valid)"].append(VDD * valid)
         columns["v(upset)"].append(VDD * upset)
         for bit in range(words.BITS):
@@ -53,8 +62,8 @@ def table_for(frames, vref=1.2):
     return columns
 
 
-def write(tmp_path, columns):
-    path = tmp_path / "words.txt"
+def write(tmp_path, columns, name="words.txt"):
+    path = tmp_path / name
     names = list(columns)
     rows = [" ".join(names)] + [" ".join(f"{columns[name][row]:.9e}" for name in names) for row in range(len(columns["time"]))]
     path.write_text("\n".join(rows) + "\n")
@@ -142,43 +151,269 @@ def test_wake_without_good_word_fails(tmp_path):
     assert run(tmp_path, table_for([{"vd": 0.37, "code": 100}]), "wake") == 1
 
 
+STRIKE_PLAN = "2:2:dipa,3:2:dinb"
+STRIKE8_PLAN = ("2:2:dipa,2:6:dina,2:10:dipa,3:3:dina,3:7:dina,3:11:dina,4:4:dina,4:8:dina,"
+                "5:2:dinb,5:6:dipb,5:10:dinb,6:3:dipb,6:7:dipb,6:11:dipb,7:4:dipb,7:8:dipb")
+REGEN_PLAN = "2:2:outpa,3:2:outna,4:2:outpb,5:2:outnb,6:2:outpa,7:2:outna,8:2:outpb,9:2:outnb"
+
+
+def node_table(count, plan, depth=None, skip=(), floating=()):
+    """Every struck net and twin: precharged to VDD, falling to 0 V over 0.5 ns from the clock pin's
+    fall, and precharged again when the pin rises. A struck net falls to VDD - depth within 50 ps of
+    a strike 0.15 ns after the pin falls. Strikes in skip leave their net alone, and nets in floating
+    stay at 0 V."""
+    depth = depth or {}
+    struck = {}
+    for entry in plan.split(","):
+        frame, cycle, node = entry.split(":")
+        struck[(int(frame), int(cycle))] = (node, entry)
+    names = sorted(words.TWINS)
+    times, columns = [0.0], {name: [VDD] for name in names}
+    for frame in range(1, count + 1):
+        sample = FIRST_SAMPLE + 16 * (frame - 1) * PERIOD
+        for cycle in range(0, 16):
+            fall = sample + (cycle - 2) * PERIOD + PERIOD / 2
+            for offset in (0, 0.15e-9, 0.2e-9, 0.5e-9, PERIOD / 2, PERIOD / 2 + 0.2e-9):
+                moment = fall + offset
+                times.append(moment)
+                for name in names:
+                    if offset < PERIOD / 2:
+                        level = VDD * max(0.0, 1 - offset / 0.5e-9)
+                    else:
+                        level = VDD if offset > PERIOD / 2 else 0.0
+                    node, entry = struck.get((frame, cycle), (None, None))
+                    if name == node and entry not in skip and 0.2e-9 <= offset < PERIOD / 2:
+                        level = min(level, VDD - depth.get(entry, VDD))
+                    columns[name].append(0.0 if name in floating else level)
+    table = {"time": times}
+    table.update({f"v(xadc.xcmp.{name})": columns[name] for name in names})
+    return table
+
+
+def run_strikes(tmp_path, frames, plan=STRIKE_PLAN, *options, nodes=None):
+    """Decode a strike run whose nets follow node_table unless nodes is given."""
+    path = write(tmp_path, table_for(frames))
+    nodes_path = write(tmp_path, nodes or node_table(len(frames), plan or STRIKE_PLAN), "nodes.txt")
+    arguments = ["strike", "--frames", str(len(frames)), "--file", str(path), "--nodes", str(nodes_path)]
+    if plan is not None:
+        arguments += ["--strikes", plan]
+    return words.main(arguments + list(options))
+
+
+def unstruck(upset=0):
+    return {"vd": 0.02, "code": 130, "upset": upset}
+
+
+def struck(code=130, upset=1, cycles=None, da=0, db=0):
+    return {"vd": 0.02, "code": code, "upset": upset, "da": da, "db": db, "cycles": cycles or {}}
+
+
 def strike_frames(reference_upset=0, second=None, third=None):
-    base = {"vd": 0.02, "code": 130, "upset": reference_upset}
-    return [base, second or {"vd": 0.02, "code": 130, "upset": 1, "da": 1, "db": 0},
-            third or {"vd": 0.02, "code": 130, "upset": 1, "da": 0, "db": 1}]
+    return [unstruck(reference_upset), second or struck(cycles={2: (1, 0)}), third or struck(cycles={2: (0, 1)})]
+
+
+def strike8_frames():
+    """Code 130 in every frame, with the pair disagreeing in every planned cycle."""
+    frames = [unstruck()] + [struck() for _ in range(6)]
+    for entry in STRIKE8_PLAN.split(","):
+        frame, cycle, node = entry.split(":")
+        frames[int(frame) - 1]["cycles"][int(cycle)] = (1, 0) if node.endswith("a") else (0, 1)
+    return frames
 
 
 def test_strike_caught(tmp_path, capsys):
-    assert run(tmp_path, table_for(strike_frames()), "strike") == 0
-    assert figures(capsys) == {"missed": 0, "err_lsb": 0, "unstruck_upset": 0}
+    assert run_strikes(tmp_path, strike_frames()) == 0
+    found = figures(capsys)
+    assert found["missed"] == 0 and found["err_lsb"] == 0 and found["unstruck_upset"] == 0
+    # the unstruck course is at VDD (1 - 0.2 / 0.5) = 1.08 V when the struck net reaches 0 V
+    assert found["node_drop_min_v"] == pytest.approx(1.08, abs=0.01)
 
 
 def test_strike_without_flag_is_missed(tmp_path, capsys):
-    frames = strike_frames(second={"vd": 0.02, "code": 130, "upset": 0, "da": 1, "db": 0})
-    assert run(tmp_path, table_for(frames), "strike") == 0
+    frames = strike_frames(second=struck(upset=0, cycles={2: (1, 0)}))
+    assert run_strikes(tmp_path, frames) == 0
     assert figures(capsys)["missed"] == 1
 
 
 def test_strike_without_disagreement_is_missed(tmp_path, capsys):
-    frames = strike_frames(third={"vd": 0.02, "code": 130, "upset": 1, "da": 0, "db": 0})
-    assert run(tmp_path, table_for(frames), "strike") == 0
+    frames = strike_frames(third=struck(cycles={2: (0, 0)}))
+    assert run_strikes(tmp_path, frames) == 0
+    assert figures(capsys)["missed"] == 1
+
+
+def test_disagreement_in_another_cycle_is_missed(tmp_path, capsys):
+    frames = strike_frames(third=struck(cycles={3: (0, 1)}))
+    assert run_strikes(tmp_path, frames) == 0
     assert figures(capsys)["missed"] == 1
 
 
 def test_strike_code_error_in_both_orders(tmp_path, capsys):
-    frames = strike_frames(second={"vd": 0.02, "code": 133, "upset": 1, "da": 1, "db": 0},
-                           third={"vd": 0.02, "code": 129, "upset": 1, "da": 0, "db": 1})
-    assert run(tmp_path, table_for(frames), "strike") == 0
-    assert figures(capsys) == {"missed": 1, "err_lsb": 3, "unstruck_upset": 0}
-    frames = strike_frames(second={"vd": 0.02, "code": 129, "upset": 1, "da": 1, "db": 0},
-                           third={"vd": 0.02, "code": 133, "upset": 1, "da": 0, "db": 1})
-    assert run(tmp_path, table_for(frames), "strike") == 0
-    assert figures(capsys) == {"missed": 1, "err_lsb": 3, "unstruck_upset": 0}
+    frames = strike_frames(second=struck(code=133, cycles={2: (1, 0)}), third=struck(code=129, cycles={2: (0, 1)}))
+    assert run_strikes(tmp_path, frames) == 0
+    found = figures(capsys)
+    assert found["missed"] == 1 and found["err_lsb"] == 3
+    frames = strike_frames(second=struck(code=129, cycles={2: (1, 0)}), third=struck(code=133, cycles={2: (0, 1)}))
+    assert run_strikes(tmp_path, frames) == 0
+    found = figures(capsys)
+    assert found["missed"] == 1 and found["err_lsb"] == 3
+
+
+def test_no_word_is_missed(tmp_path, capsys):
+    frames = strike_frames(second=struck(code=None, cycles={2: (1, 0)}))
+    assert run_strikes(tmp_path, frames) == 0
+    found = figures(capsys)
+    assert found["missed"] == 1 and found["err_lsb"] == 255
 
 
 def test_false_upset_misses_every_strike(tmp_path, capsys):
-    assert run(tmp_path, table_for(strike_frames(reference_upset=1)), "strike") == 0
-    assert figures(capsys)["missed"] == 2
+    assert run_strikes(tmp_path, strike_frames(reference_upset=1)) == 0
+    found = figures(capsys)
+    assert found["missed"] == 2 and found["unstruck_upset"] == 1
+
+
+def test_smallest_drop_in_both_orders(tmp_path, capsys):
+    for depth in ({"2:2:dipa": 1.2, "3:2:dinb": 1.7}, {"2:2:dipa": 1.7, "3:2:dinb": 1.2}):
+        nodes = node_table(3, STRIKE_PLAN, depth=depth)
+        assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 0
+        assert figures(capsys)["node_drop_min_v"] == pytest.approx(1.08 - (VDD - 1.2), abs=0.01)
+
+
+def test_strike8_every_strike_caught(tmp_path, capsys):
+    print("strike8: sixteen strikes, each with a disagreement in its own cycle")
+    assert run_strikes(tmp_path, strike8_frames(), STRIKE8_PLAN) == 0
+    found = figures(capsys)
+    assert found["missed"] == 0 and found["err_lsb"] == 0
+
+
+def test_second_strike_on_a_favoured_bit_is_missed(tmp_path, capsys):
+    # The second strike lands on a bit whose right decision it favours, so the pair agrees in
+    # cycle 6, though the frame still ends with UPSET and code 130.
+    frames = strike8_frames()
+    frames[1]["cycles"][6] = (0, 0)
+    assert run_strikes(tmp_path, frames, STRIKE8_PLAN) == 0
+    found = figures(capsys)
+    assert found["missed"] == 1 and found["err_lsb"] == 0
+
+
+def test_unseen_strike_shifts_the_next_onto_a_favoured_bit(tmp_path, capsys):
+    # The first strike flips nothing, so the bits after it move a cycle earlier and the second
+    # strike lands on bit 3 instead of bit 4. Only the third is flagged.
+    frames = strike8_frames()
+    frames[1]["cycles"] = {2: (0, 0), 6: (0, 0), 10: (1, 0)}
+    assert run_strikes(tmp_path, frames, STRIKE8_PLAN) == 0
+    found = figures(capsys)
+    assert found["missed"] == 2 and found["err_lsb"] == 0
+
+
+def test_strike8_worst_code_in_both_orders(tmp_path, capsys):
+    for first, last in ((127, 132), (132, 127)):
+        frames = strike8_frames()
+        frames[1]["code"], frames[6]["code"] = first, last
+        assert run_strikes(tmp_path, frames, STRIKE8_PLAN) == 0
+        found = figures(capsys)
+        assert found["err_lsb"] == 3
+        # every strike of both frames is missed
+        assert found["missed"] == 3 + 2
+
+
+def regen_frames():
+    return [unstruck()] + [struck(upset=0) for _ in range(8)]
+
+
+def test_harmless_strikes_pass(tmp_path, capsys):
+    frames = regen_frames()
+    frames[2] = struck(cycles={2: (1, 0)})
+    assert run_strikes(tmp_path, frames, REGEN_PLAN, "--rule", "harmless") == 0
+    assert figures(capsys)["missed"] == 0
+
+
+def test_harmless_rule_misses(tmp_path, capsys):
+    # an unflagged disagreement, a word 2 LSB off, and no word
+    frames = regen_frames()
+    frames[2] = struck(upset=0, cycles={2: (1, 0)})
+    frames[4] = struck(code=132, upset=0)
+    frames[8] = struck(code=None, upset=1, cycles={2: (0, 1)})
+    assert run_strikes(tmp_path, frames, REGEN_PLAN, "--rule", "harmless") == 0
+    found = figures(capsys)
+    assert found["missed"] == 3 and found["err_lsb"] == 255
+
+
+def test_harmless_rule_with_false_upset(tmp_path, capsys):
+    frames = regen_frames()
+    frames[0] = unstruck(upset=1)
+    assert run_strikes(tmp_path, frames, REGEN_PLAN, "--rule", "harmless") == 0
+    assert figures(capsys)["missed"] == 8
+
+
+def test_unmoved_node_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN, skip={"3:2:dinb"})
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_shallow_strike_fails(tmp_path):
+    # 1.6 V down from VDD is 0.2 V, which is 0.88 V below the unstruck course, so this one passes
+    assert run_strikes(tmp_path, strike_frames(), nodes=node_table(3, STRIKE_PLAN, depth={"2:2:dipa": 1.6})) == 0
+    # 0.9 V down from VDD is 0.9 V, which is only 0.18 V below it
+    assert run_strikes(tmp_path, strike_frames(), nodes=node_table(3, STRIKE_PLAN, depth={"2:2:dipa": 0.9})) == 1
+
+
+def test_floating_node_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN, floating={"dipa"})
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_strike_in_another_cycle_fails(tmp_path):
+    # the deck strikes cycle 3 where the plan says cycle 2
+    nodes = node_table(3, "2:3:dipa,3:2:dinb")
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_missing_twin_column_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN)
+    del nodes["v(xadc.xcmp.dina)"]
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_missing_nodes_file_fails(tmp_path):
+    path = write(tmp_path, table_for(strike_frames()))
+    arguments = ["strike", "--frames", "3", "--strikes", STRIKE_PLAN, "--file", str(path),
+                 "--nodes", str(tmp_path / "absent.txt")]
+    assert words.main(arguments) == 1
+
+
+def test_garbled_nodes_line_fails(tmp_path):
+    path = write(tmp_path, table_for(strike_frames()))
+    nodes = write(tmp_path, node_table(3, STRIKE_PLAN), "nodes.txt")
+    lines = nodes.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "#", 1)
+    nodes.write_text("\n".join(lines) + "\n")
+    arguments = ["strike", "--frames", "3", "--strikes", STRIKE_PLAN, "--file", str(path), "--nodes", str(nodes)]
+    assert words.main(arguments) == 1
+
+
+def test_missing_plan_fails(tmp_path):
+    assert run_strikes(tmp_path, strike_frames(), None) == 1
+
+
+@pytest.mark.parametrize("plan", ["", "2:2", "2:2:dipa:1", "2:x:dipa", "two:2:dipa", "2:2:dipc", "2:2:xa.dip",
+                                  "1:2:dipa", "4:2:dipa", "2:1:dipa", "2:16:dipa", "2:2:dipa,2:2:dina",
+                                  "2:10:dipa", "2:2:dipa,,3:2:dinb"])
+def test_garbled_plan_fails(tmp_path, plan):
+    print(f"plan '{plan}'")
+    assert run_strikes(tmp_path, strike_frames(), plan, nodes=node_table(3, STRIKE_PLAN)) == 1
+
+
+def test_missing_frame_count_fails(tmp_path):
+    path = write(tmp_path, table_for(strike_frames()))
+    nodes = write(tmp_path, node_table(3, STRIKE_PLAN), "nodes.txt")
+    assert words.main(["strike", "--strikes", STRIKE_PLAN, "--file", str(path), "--nodes", str(nodes)]) == 1
+
+
+def test_strike_frame_count_must_match(tmp_path):
+    path = write(tmp_path, table_for(strike_frames()))
+    nodes = write(tmp_path, node_table(3, STRIKE_PLAN), "nodes.txt")
+    arguments = ["strike", "--frames", "4", "--strikes", STRIKE_PLAN, "--file", str(path), "--nodes", str(nodes)]
+    assert words.main(arguments) == 1
 
 
 def test_missing_file_fails(tmp_path):
