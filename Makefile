@@ -5,7 +5,7 @@ COSIM_LIB := $(COSIM_DIR)/controller_cosim.so
 RTL := rtl/sar_controller.sv rtl/controller_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build sim unit signoff test clean
+.PHONY: build sim unit signoff test clean crossings
 
 build: $(COSIM_LIB)
 
@@ -40,6 +40,18 @@ signoff: build
 	echo "signoff: open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 test: build unit signoff
+
+# each block's shortest bench at the crossing corners, outside CI, recorded in doc/crossings.md
+CROSSING_CORNERS := ss_cold_lowrc ff_hot_highrc sf fs
+CROSSING_BENCHES := tdec track kick wake_vdd
+crossings: build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done; \
+	  echo wake_vdd ss_cold; echo wake_vdd ff_low; } | xargs -P 4 -n 2 sh -c \
+	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; \
+	   echo "crossings: $$0 at $$1 finished"'
+	python3 crossings/report.py build/crossings > doc/crossings.md
 
 clean:
 	rm -rf build
