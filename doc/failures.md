@@ -85,3 +85,15 @@ input switch's n-well to the input leaked 0.42 uA from VDD into the input with V
 brought the figure to 8.6 uA (pdn at ff_hot) and the conversion power at ff_hot from 130 uW to
 101 uW. What remains is mainly the off PMOS of the clock generator's wide buffers (about 5 uA) and
 of the comparators' clock buffers (1.2 uA). This is the first of the recorded attempts on the row.
+
+**8.6 uA after the first attempt, from short PMOS.** At ff, 1.98 V and 125 C an off pfet_01v8 of
+L = 0.15 um leaks about 0.2 uA per um with VDD across it, a thousand times more than the NMOS. In
+power-down every stage of the clock generator whose output rests low has its PMOS off, 32 um in
+all, and together they drew 5.8 uA (1.8 uA in the IN_EN buffer alone). Those PMOS are now 0.25 um
+long, where the leakage is about 35 pA per um, and twice as wide to keep their pull-up. The gates
+in front of them were widened for the larger gate area. The pdn bench at ff_hot now gives 2.87 uA
+(run /tmp/pdn/pdn_attempt2), which meets the limit. The track bench at ss_cold keeps every phase
+in order, and the input switches close 0.49 ns later than before, 2.72 ns after TRACK rises (run
+/tmp/pdn/track_attempt2). This is the second recorded attempt on the row. The remaining 2.9 uA
+is in the comparator pair, whose clock buffers, output buffers and SR latches leave 0.15 um PMOS
+off in power-down.
