@@ -76,12 +76,34 @@ aout [upset_d valid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d co
 + dacn7_d dacn6_d dacn5_d dacn4_d dacn3_d dacn2_d dacn1_d dacn0_d
 + dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d cmp_en_d track_d]
 + [UPSET VALID CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0
-+ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 CMP_EN TRACK] obelisk_out_bridge
++ SAR_DACN7 SAR_DACN6 SAR_DACN5 SAR_DACN4 SAR_DACN3 SAR_DACN2 SAR_DACN1 SAR_DACN0
++ SAR_DAC7 SAR_DAC6 SAR_DAC5 SAR_DAC4 SAR_DAC3 SAR_DAC2 SAR_DAC1 SAR_DAC0 SAR_CMP_EN SAR_TRACK] obelisk_out_bridge
 .model obelisk_controller d_cosim(simulation="$ROOT/build/cosim/controller_cosim.so" delay=100p)
 * Give in_low = in_high, because the controller drops an input that is neither.
 .model obelisk_in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model obelisk_out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+* drive the analog blocks
+* Each bridge output sees only a line driver's input gate, so the DAC drivers and the clock
+* generator switch on the edges of a real gate, not on the bridge's ideal ramp.
+xline_track VDD VSS SAR_TRACK TRACK line_driver $ one gate input and the wire, about 23 fF
+xline_cmp_en VDD VSS SAR_CMP_EN CMP_EN line_driver $ one gate input and the wire, about 25 fF
+xline_dac7 VDD VSS SAR_DAC7 DAC7 line_driver wn1=0.84 wp1=3.36 wn2=2.5 wp2=10 $ eight driver units and the wire, about 110 fF
+xline_dac6 VDD VSS SAR_DAC6 DAC6 line_driver wn1=0.5 wp1=2 wn2=1.5 wp2=6 $ four driver units and the wire, about 65 fF
+xline_dac5 VDD VSS SAR_DAC5 DAC5 line_driver wn2=1 wp2=4 $ two driver units and the wire, about 42 fF
+xline_dac4 VDD VSS SAR_DAC4 DAC4 line_driver $ one driver unit and the wire, about 31 fF
+xline_dac3 VDD VSS SAR_DAC3 DAC3 line_driver $ one driver unit and the wire, about 31 fF
+xline_dac2 VDD VSS SAR_DAC2 DAC2 line_driver $ one driver unit and the wire, about 31 fF
+xline_dac1 VDD VSS SAR_DAC1 DAC1 line_driver $ one driver unit and the wire, about 31 fF
+xline_dac0 VDD VSS SAR_DAC0 DAC0 line_driver $ one driver unit and the wire, about 31 fF
+xline_dacn7 VDD VSS SAR_DACN7 DACN7 line_driver wn1=0.84 wp1=3.36 wn2=2.5 wp2=10 $ eight driver units and the wire, about 110 fF
+xline_dacn6 VDD VSS SAR_DACN6 DACN6 line_driver wn1=0.5 wp1=2 wn2=1.5 wp2=6 $ four driver units and the wire, about 65 fF
+xline_dacn5 VDD VSS SAR_DACN5 DACN5 line_driver wn2=1 wp2=4 $ two driver units and the wire, about 42 fF
+xline_dacn4 VDD VSS SAR_DACN4 DACN4 line_driver $ one driver unit and the wire, about 31 fF
+xline_dacn3 VDD VSS SAR_DACN3 DACN3 line_driver $ one driver unit and the wire, about 31 fF
+xline_dacn2 VDD VSS SAR_DACN2 DACN2 line_driver $ one driver unit and the wire, about 31 fF
+xline_dacn1 VDD VSS SAR_DACN1 DACN1 line_driver $ one driver unit and the wire, about 31 fF
+xline_dacn0 VDD VSS SAR_DACN0 DACN0 line_driver $ one driver unit and the wire, about 31 fF
 
 * estimated wire loads
 * Control lines from the controller to the array, about 20 fF each (estimate).

@@ -92,8 +92,9 @@ power-down every stage of the clock generator whose output rests low has its PMO
 all, and together they drew 5.8 uA (1.8 uA in the IN_EN buffer alone). Those PMOS are now 0.25 um
 long, where the leakage is about 35 pA per um, and twice as wide to keep their pull-up. The gates
 in front of them were widened for the larger gate area. The pdn bench at ff_hot now gives 2.87 uA
-(run /tmp/pdn/pdn_attempt2), which meets the limit. The track bench at ss_cold keeps every phase
-in order, and the input switches close 0.49 ns later than before, 2.72 ns after TRACK rises (run
-/tmp/pdn/track_attempt2). This is the second recorded attempt on the row. The remaining 2.9 uA
-is in the comparator pair, whose clock buffers, output buffers and SR latches leave 0.15 um PMOS
-off in power-down.
+(run /tmp/pdn/pdn_attempt2), which meets the limit. The track bench at ss_cold keeps every phase in
+order, and the input switches close 0.49 ns later than before, 2.72 ns after TRACK rises (run
+/tmp/pdn/track_attempt2). This is the second recorded attempt on the row. The controller's line
+drivers, added after it with 0.25 um PMOS for the same reason, leave the figure at 2.87 uA (run
+/tmp/pdn/pdn_lines). The remaining 2.9 uA is in the comparator pair, whose clock buffers, output
+buffers and SR latches leave 0.15 um PMOS off in power-down.
