@@ -9,7 +9,7 @@ xmn TOP EN VCM VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 
 * 1.0 V, and on VDD while it is open, so the top plate never forward biases it. Regular Vt
 * keeps the open switch at a few nA at ff, 125 C with the plate 0.25 V under VDD.
 xmwv WELL ENB VCM WELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only charges the well
-xmwh WELL EN VDD WELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only charges the well
+xmwh WELL EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own well on VDD, so its VDD side never forward biases the steered well
 
 * add the well capacitance
 * n-well under the 192 um device, about 60 um by 6 um with its edge (estimate).
