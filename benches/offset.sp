@@ -7,7 +7,7 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 
 * conversion common mode of the top plates
-vcm cm 0 {0.625*vdd + (vref/2 - vdd/2)*0.94}
+vcm cm 0 {0.625*vdd + (vref/2 - vdd/2)*0.7}
 
 * differential input, split about the common mode
 vinp inp_source cm {vin/2}
@@ -18,8 +18,8 @@ rinn inn_source topn 200
 * array loads with quiet bottom plates
 vbottom bottom_source 0 {vref/2}
 rbottom bottom_source bottom 10
-xcdacp topp bottom bottom bottom bottom bottom bottom bottom bottom bottom cdac
-xcdacn topn bottom bottom bottom bottom bottom bottom bottom bottom bottom cdac
+xcdacp topp bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 cdac
+xcdacn topn bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 cdac
 
 * one evaluation, high while the bit clock is low
 vclock clock_source 0 pulse(0 {vdd} 2n 0.2n 0.2n 15.425n 31.25n)

@@ -41,7 +41,7 @@ x0 TOP BOT cdac_u64
 x1 TOP BOT cdac_u64
 .ends cdac_u128
 
-.subckt cdac TOP B7 B6 B5 B4 B3 B2 B1 B0 BD
+.subckt cdac TOP B7 B6 B5 B4 B3 B2 B1 B0 BD VSS
 
 * bit units, 256 in all with the dummy
 x7 TOP B7 cdac_u128
@@ -54,17 +54,23 @@ x1 TOP B1 cdac_u2
 x0 TOP B0 cdac_u1
 xd TOP BD cdac_u1
 
+* attenuate the top plate
+* The swing of a top plate at full scale falls from 0.9 to 0.7 of the input's, so the high plate
+* stays about 0.25 V under VDD at 1.62 V through the MSB trial and the comparator's release kick,
+* and the conversion common mode rises 40 mV for the input pair at ss, -40 C.
+xatt TOP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+
 * estimated wire loads
 * Top-plate routing across the array, about 0.4 fF per unit (estimate).
-cw_top TOP 0 100f
+cw_top TOP VSS 100f
 * Bottom-plate routing to the drivers, about 0.3 fF per unit (estimate).
-cw_b7 B7 0 38f
-cw_b6 B6 0 19f
-cw_b5 B5 0 10f
-cw_b4 B4 0 5f
-cw_b3 B3 0 3f
-cw_b2 B2 0 2f
-cw_b1 B1 0 1f
-cw_b0 B0 0 1f
-cw_bd BD 0 1f
+cw_b7 B7 VSS 38f
+cw_b6 B6 VSS 19f
+cw_b5 B5 VSS 10f
+cw_b4 B4 VSS 5f
+cw_b3 B3 VSS 3f
+cw_b2 B2 VSS 2f
+cw_b1 B1 VSS 1f
+cw_b0 B0 VSS 1f
+cw_bd BD VSS 1f
 .ends cdac

@@ -37,7 +37,7 @@ x2 VIN B2 DIN2 VDD VREF VSS IN_EN IN_ENB DRV_EN DRV_ENB obelisk_slice1
 x1 VIN B1 DIN1 VDD VREF VSS IN_EN IN_ENB DRV_EN DRV_ENB obelisk_slice1
 x0 VIN B0 DIN0 VDD VREF VSS IN_EN IN_ENB DRV_EN DRV_ENB obelisk_slice1
 xd VIN BD DIND VDD VREF VSS IN_EN IN_ENB DRV_EN DRV_ENB obelisk_slice1
-xarray TOP B7 B6 B5 B4 B3 B2 B1 B0 BD cdac
+xarray TOP B7 B6 B5 B4 B3 B2 B1 B0 BD VSS cdac
 xtop TOP VCM TOP_EN TOP_ENB VDD VSS top_switch
 
 * estimated wire loads

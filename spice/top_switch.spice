@@ -1,7 +1,7 @@
 * Top-plate switch
 
 .subckt top_switch TOP VCM EN ENB VDD VSS
-xmp TOP ENB VCM WELL sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ about 3.4 mS at VCM = 1.0 V, ss_cold, with its well on VCM
+xmp TOP ENB VCM WELL sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ about 3.4 mS at VCM = 1.0 V, ss_cold, with its well on VCM, above the bit switches at any input
 xmn TOP EN VCM VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ conducts at the fast corners, catches downward kicks of the top plate
 
 * steer the n-well

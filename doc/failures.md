@@ -77,6 +77,44 @@ A block run with strikes in 0.15 ns steps showed that a strike from 0.3 ns befor
 the comparator clock rises flips an undisturbed decision at every corner. The strikes now land
 0.15 ns after the clock pin falls, as the comparator clock rises.
 
+## Front end at the low supply end
+
+**Top plates above VDD at ff, 1.62 V, 125 C.** With VCM at 0.8 VDD the high top plate reached
+1.66 V during a full-scale MSB trial at 1.62 V, and the open top-switch PMOS (gate at VDD) drained
+the residue into VCM. VCM is now 0.625 VDD (three of eight equal divider units above it), which
+keeps every top plate about 0.25 V under VDD at 1.62 V. At 1.0 V the regular-Vt top-switch PMOS
+with its n-well on VDD is at threshold at ss, -40 C (Vth 1.0 V in a one-transistor operating
+point), so its well now follows VCM while the switch is closed and goes to VDD when it opens
+(Vth 0.91 V, 1.76 mS per 100 um at ss_cold). An LVT top switch was tried first in the same
+operating point: at ff_low with the plate 0.2 V under VDD a 100 um LVT device leaked 307 nA
+against 11 nA for the regular one, so it was dropped.
+
+**LVT input pair tried for the lower common mode.** The top plates now convert at 0.82 V
+(1.62 V) to 0.88 V (1.98 V). An nfet_01v8_lvt input pair gave 3.96 mV sigma of offset difference
+(offset, 30 samples, tt), against 2.05 mV for the regular-Vt pair at the same common mode, whose
+decision time at ss_cold is 1.38 ns (tdec). The input pair stays regular Vt.
+
+**Code-dependent kickback of 0.46 LSB.** The kick bench at tt, with the driver units of the first
+circuit, put the decision threshold at words 1 and 255 4.2 mV away from mid-scale. The
+comparators pull the top plates' common mode down by 38 mV as the tail turns on. The bottom plates
+dip alike at first, but recover through the LVT pull-ups on one side and the NMOS pull-downs on
+the other, whose resistances differ by 30 to 70 % and drift apart with temperature (tt 1.38,
+ss_hot 1.02, sf 1.73 for their ratio). Hand runs with a series resistor in each driver unit gave
+0.153 LSB at 4 kOhm and 0.085 LSB at 8 kOhm, which follows 2.9 LSB times the resistance
+difference over the whole path. A 20 pF capacitor on VREF took off only a quarter. Capacitors of
+30 fF from each top plate to the comparator's own clock removed the common-mode dip but
+overshot by 50 mV, because the clock edge is faster than the kick, and dummy transistors with
+their gates on the top plates and their channels on the clock overshot by 29 to 40 mV. The driver
+unit now has transistors three times wider, the pull-down matched to the pull-up at tt, and a
+9 kOhm res_high_po in series with its output, so the resistor is about 85 % of the path whichever
+way the plate is driven. The settling tau stays near 1.5 ns at ss_cold.
+
+**VCM pulled up at 125 C by a well switch.** The first top switch with a steered well had the PMOS
+that ties the well to VDD sitting in the steered well itself, so while the switch was closed its
+VDD side forward biased into the well at VCM. At 125 C that diode carried about 3 uA a side into
+VCM, which rose 0.15 V at ff_hot and 0.22 V at ff_low. The top_switch_leak row caught it (557 nA
+and 33 mV of headroom in edges_outer at ff_low). That PMOS now has its own well on VDD.
+
 ## Power-down current
 
 **25.5 uA in power-down at ff_hot against the 5 uA stretch limit.** The LVT PMOS that ties each
