@@ -4,8 +4,14 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/controller_cosim.so
 RTL := rtl/sar_controller.sv rtl/controller_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/cmp_pair.gds
+LAYOUT_LOG := build/layout/magic.log
 
-.PHONY: build sim unit signoff test clean
+.PHONY: build layout layout-png sim unit signoff test clean
 
 build: $(COSIM_LIB)
 
@@ -23,6 +29,20 @@ $(COSIM_LIB): $(RTL)
 	@test -f $@ || { tail -n 40 $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen made no $@"; exit 1; }
 	@echo "cosim: $@ ready"
 
+# Magic exits with status 0 after a Tcl error, so the GDS is removed first
+# and checked afterwards.
+layout:
+	@echo "layout: drawing $(LAYOUT_GDS) with layout/cmp_pair.tcl"
+	@rm -f $(LAYOUT_GDS)
+	@mkdir -p $(dir $(LAYOUT_GDS))
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp_pair.tcl > $(LAYOUT_LOG) 2>&1 < /dev/null
+	@grep "^cmp_pair:" $(LAYOUT_LOG) || true
+	@test -f $(LAYOUT_GDS) || { tail -n 20 $(LAYOUT_LOG); echo "layout: magic made no $(LAYOUT_GDS)"; exit 1; }
+
+# picture of the core for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/cmp_pair_layout.png
+
 # six conversions at tt, codes beside the ideal ones
 sim: build
 	signoff sim signoff/obelisk.toml conv6 --corner tt --out build/sim
@@ -33,13 +53,13 @@ unit:
 	python3 -m pytest -q tests
 
 # every configuration, then the open items
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff: $$config"; signoff run $$config || status=1; \
 	done; \
 	echo "signoff: open items (signoff/pending)"; cat signoff/pending; exit $$status
 
-test: build unit signoff
+test: build layout unit signoff
 
 clean:
 	rm -rf build

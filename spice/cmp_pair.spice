@@ -50,12 +50,4 @@ xb VDD VSS CLKB TOPN TOPP OUTPB OUTNB DIPB DINB strongarm
 xbufpb VDD VSS OUTPB SETB cmp_output_buffer
 xbufnb VDD VSS OUTNB RESETB cmp_output_buffer
 xsrb VDD VSS SETB RESETB DB QBB cmp_sr_latch
-
-* estimated wire loads
-* Routing to the controller and its input pin (estimates).
-cw_da DA VSS 5f
-cw_db DB VSS 5f
-* Local clock nets inside each guard ring (estimates).
-cw_clka CLKA VSS 3f
-cw_clkb CLKB VSS 3f
 .ends cmp_pair

@@ -20,11 +20,4 @@ xm7 OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xm8 OUTP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm9 DIP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the integration nodes, so no decision carries over
 xm10 DIN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-* Output and integration node routing inside the core (estimates).
-cw_outp OUTP VSS 1.5f
-cw_outn OUTN VSS 1.5f
-cw_dip DIP VSS 1f
-cw_din DIN VSS 1f
 .ends strongarm

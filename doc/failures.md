@@ -32,6 +32,24 @@ mismatch as the largest share after the input pair. Latch NMOS of 8/0.3 um broug
 **Latch devices at L = 0.5 um were too slow.** They gave 4.0 mV of offset and 4.85 ns of decision
 time at ss_cold, over the 4 ns limit, so the latch stays at L = 0.3 um.
 
+**Systematic offset in the first drawn core.** Without mismatch, the first extracted layout
+tripped comparator A at +1.6 mV and B at -1.6 mV (offset bench at tt), against 0.03 mV on the
+schematic. Because B mirrors A with crossed inputs, the difference doubled to 3.2 mV. Removing
+groups of extracted capacitors from the netlist traced most of it to the clock: a clock column
+ran beside DIP only, the clock input track passed OUTP only, and the logic beside the two latch
+outputs differed. The clock column now sits on the comparator's axis, the logic is laid out as
+mirror images for the OUTP and OUTN paths, and the tracks around the latch have a fixed,
+mirror-symmetric order. The difference is now 0.06 mV at tt, 0.06 mV at ss_cold and 0.13 mV at
+ff_hot.
+
+**Decision time up from 1.2 ns to 2.1 ns on the extracted core.** At ss_cold the extracted core
+decides in 2.13 ns, and the same netlist with its wiring capacitors removed in 1.20 ns. About
+0.5 ns of the increase comes from the wiring of the minimum-size clock buffer, output buffers and
+SR latch, and the rest from the wiring of the StrongARM nodes and the clock. Placing both clock
+buffer stages side by side at one end cut the wire between them from 7.9 fF to 4.6 fF, but the
+longer clock track made the decision slower (2.28 ns) and left 0.9 mV of systematic offset, so
+that placement was not kept. The row holds 4 ns.
+
 ## Sampling front end
 
 **Input switch n-well forward biased.** With the PMOS n-well tied to the signal side, an open
