@@ -85,7 +85,8 @@ xcmp vdd vss clkc topp topn da db cmp_pair
 .control
 * Each trial tracks at the operating point, samples and takes one decision, read before the
 * next rising edge would be. DA high means the DAC lies above the input. Both comparators'
-* trip points are bracketed at once, each probe halving the wider bracket.
+* trip points are bracketed at once, each probe halving the wider bracket. A latch still
+* between levels at the read lies on its trip point, so the probe closes that bracket.
 let span = 4m
 let resolution = 20u
 let search_failed = 0
@@ -129,11 +130,13 @@ foreach word 128 1 255
     tran 0.1n $&read_at
     let decision_a = v(da)[length(v(da)) - 1]
     let decision_b = v(db)[length(v(db)) - 1]
-    if decision_a > low_level and decision_a < high_level
-      let search_failed = 1
+    if decision_a > low_level and decision_a < high_level and probe > low_a and probe < high_a
+      let low_a = probe
+      let high_a = probe
     end
-    if decision_b > low_level and decision_b < high_level
-      let search_failed = 1
+    if decision_b > low_level and decision_b < high_level and probe > low_b and probe < high_b
+      let low_b = probe
+      let high_b = probe
     end
     if decision_a > high_level and probe > low_a and probe < high_a
       let low_a = probe
@@ -176,7 +179,7 @@ foreach word 128 1 255
 end
 
 if search_failed > 0
-  echo "kick search failed: a trip point was out of span or a decision was not a logic level"
+  echo "kick search failed: a trip point was out of span or the search did not close"
 else
   echo "shift_lsb = $&shift_lsb"
 end

@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan of Obelisk-Twin was reviewed before any circuit existed, and a second round of cases was
-raised against the plan and the specification later. Each finding below gives the failing case,
-its severity, the fix (or the reason for none) and the test or run that covers it. Runs named
-``conv6``, ``strike``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``strike8`` and ``track`` are
-the benches of ``signoff/obelisk.toml``, run by ``signoff run`` at the corners that their rows name.
+The plan of Obelisk-Twin was reviewed before any circuit existed, a second round of cases was
+raised against the plan and the specification later, and a third round was held on the first
+circuit. Each finding below gives the failing case, its severity, the fix (or the reason for none)
+and the test or run that covers it. Runs named ``conv6``, ``strike``, ``strike8``,
+``strike_regen``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``track``, ``kick``, ``edges_outer``
+and ``edges_inner`` are the benches of ``signoff/obelisk.toml``, run by ``signoff run`` at the
+corners that their rows name. The crossing runs are made by ``make crossings`` outside CI and
+recorded in ``doc/crossings.md``.
 A finding whose covering test is not built yet says so, and stands in ``signoff/pending``.
 
 First round
@@ -34,15 +37,18 @@ First round
      - One top-switch unit carried the whole array, and at VCM = 2/3 VDD neither of its devices
        conducted at ss_cold. After a full-scale step a weak top switch lets the top plate reach
        about 2.1 V at 1.62 V when tracking starts.
-     - VCM = 0.8 VDD, top-switch conductance at least that of all bit switches of a side, and
+     - VCM = 0.8 VDD (0.625 VDD since R3-1, with the top-switch well on VCM while closed),
+       top-switch conductance at least that of all bit switches of a side, and
        the track-start order: drivers off, top switches closed, then input switches closed.
-     - ``track`` (top_peak_over_v at most 0.3 V); ``conv_alt``, a conversion run that
-       alternates between -1.1 V and +1.1 V.
+     - ``track`` (top_peak_over_v at most 0.3 V); ``edges_outer``, whose first four frames
+       alternate between -1.19 V and +1.19 V.
    * - DR-3
      - high
      - At VCM = 2/3 VDD the comparator common mode is 0.88 V at 1.62 V, leaving about 0.15 V of
        overdrive at ss_cold, and less in a first frame with VCM unsettled.
-     - VCM = 0.8 VDD, which puts the common mode at 1.10 V to 1.22 V.
+     - VCM = 0.8 VDD, which put the common mode at 1.10 V to 1.22 V. Since R3-1 it is
+       0.87 V to 0.97 V, where the regular-Vt input pair still decides in about 2.1 ns at ss_cold
+       on the extracted core.
      - ``tdec`` at ss_cold and ss_hot; ``conv6`` at every corner.
    * - DR-4
      - high
@@ -50,7 +56,7 @@ First round
        170 to 320 mV short at the first sample and the first good word came at 2.09 us.
      - 150 kOhm divider at 0.8 VDD (24 kOhm Thevenin), tau under 0.3 us at every corner.
      - ``wake`` at every corner, starting VCM and both top plates at 0 V. The start from VDD is
-       one of the crossing runs, which are not built yet (pending).
+       one of the crossing runs (``wake_vdd`` in ``doc/crossings.md``).
    * - DR-5
      - high
      - VALID pulsed only when CODE changed, so the strike bench's three equal words showed VALID
@@ -137,3 +143,75 @@ Second round
      - A strike counts as missed when the unstruck frame ends with UPSET high, and when DA and
        DB do not differ in the struck cycle.
      - ``strike`` (missed, unstruck_upset); the decoder's tests in ``tests/test_words.py``.
+
+Third round
+-----------
+
+The third round was held on the first circuit once it had landed. Its netlists and benches were
+read whole, and cases that its own benches do not hold were run on it. The locked limits gained
+the corner ``ff_low`` (ff, 1.62 V, 125 C, resistors and capacitors low), so every row without
+corners of its own runs there too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - critical
+     - At ff, 1.62 V, 125 C the MSB trial of a full-scale input put the high top plate at
+       1.66 V, above VDD, and the open top-switch PMOS (gate at VDD) drained the residue into
+       VCM, so inputs near the ends gave 252 for 255 and 3 for 1.
+     - VCM moved from 0.8 VDD to 0.625 VDD, and a 0.8 pF capacitor on each top plate cuts its
+       swing to 0.7 of the input's. The top-switch PMOS stays regular Vt, with its n-well on VCM
+       while closed and on VDD while open. The input pair stays regular Vt at the new common mode
+       (0.87 V at 1.62 V).
+     - ``edges_outer`` (top_leak_na, at most 20 nA, and top_headroom_v, printed) at every corner;
+       ``tdec`` at ss_cold and ss_hot; ``offset``.
+   * - R3-2
+     - high
+     - Comparator kickback pulled the top plates' common mode down by about 40 mV, and the unequal
+       pull-up and pull-down of the drivers made part of it differential, with a sign that
+       changed with temperature and skew.
+     - Each driver unit drives its bottom plates through a 9 kOhm res_high_po that is about 85 %
+       of the path either way, so the bottom-plate impedance no longer depends on the code. The
+       attenuation capacitor of R3-1 also takes a share of the kick.
+     - ``kick`` (shift_lsb, at most 0.1 LSB) at every corner; once at sf and fs in the crossing
+       runs (``doc/crossings.md``).
+   * - R3-3
+     - medium
+     - The conversion figures count whole LSBs, so 1 LSB could hide anything from 0.05 to 1.4 LSB
+       of analog error.
+     - Conversions 0.25 LSB either side of transitions, counting codes that differ from ideal. The
+       outer set alternates between the ends of the range and takes over the job of the old
+       alternating bench.
+     - ``edges_outer`` (0/1, 127/128, 254/255) and ``edges_inner`` (63/64, 191/192, 159/160),
+       wrong_codes at most 0, at every corner; ``conv6`` with five fixed-seed mismatch samples at
+       tt.
+   * - R3-4
+     - medium
+     - Only the integration nodes were struck, though the specification names the regeneration
+       nodes too.
+     - Strikes into OUTPA, OUTNA, OUTPB and OUTNB, early and late in evaluation. A strike that
+       flips nothing may leave no flag, but the code must be right.
+     - ``strike_regen`` (missed, at most 0) at every corner.
+   * - R3-5
+     - high
+     - With the core drawn, every bench simulates the flat extracted cmp_pair, where a strike on
+       ``xadc.xcmp.xa.dip`` lands on a new, floating node and both strike rows fail.
+     - The struck nodes are nets of cmp_pair (DIPA, DINA, OUTPA and so on), labelled on metal in
+       the layout's top cell. The decoder fails a run whose struck node did not fall at least
+       0.3 V below its own course in the unstruck frame.
+     - ``strike``, ``strike8`` and ``strike_regen`` on the extracted core; the decoder's tests.
+   * - R3-6
+     - high
+     - strike8 counted every strike of a frame as caught once UPSET was set, so a later strike
+       that landed on a bit it favours still passed.
+     - The decoder takes each strike's planned frame and cycle and counts it as missed unless DA
+       and DB differ at the end of that cycle.
+     - The decoder's tests (a second strike on a favoured bit counts as missed); ``strike8`` at
+       every corner.
