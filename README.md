@@ -5,6 +5,13 @@ housekeeping channels of a radiation-tolerant processor (core-supply droop and t
 temperature sensor). It samples a 2.4 Vpp differential input around mid-supply on the bottom
 plates of two binary MIM arrays, against a 1.2 V reference and a 32 MHz bit clock.
 
+The top plates are reset to VCM = 0.625 VDD while the input is tracked, and each carries a
+0.8 pF capacitor to VSS besides its array, so that a plate swings by 0.7 of the input and stays
+about 0.25 V under VDD through a full-scale conversion at 1.62 V. Each DAC driver unit drives its
+bottom plates through a 9 kOhm poly resistor, which makes the bottom-plate impedance the same
+whichever rail a plate is on, so the comparators' kickback can not turn into a code-dependent
+offset.
+
 Two StrongARM comparators read the same top plates with crossed inputs. A single-event transient
 inside one of them makes their decisions differ, and the controller then decides that bit again
 at the same DAC state in one of six spare cycles. A strike that is caught sets UPSET with a
@@ -14,16 +21,16 @@ comparator's bit is used.
 ## Block diagram
 
 ```
- VINP -[tgate units]--+                         +--------- cmp_pair ----------------+
-                      +- bottom plates -[cdac]- TOPP -+- A: in+ TOPP, in- TOPN - SR - DA -+--+
- VREF -[dac_driver units]+                       |     |                                |  |
- VINN -[tgate units]--+                         |     +- B: in+ TOPN, in- TOPP - SR - DB -+--+
-                      +- bottom plates -[cdac]- TOPN                                      |  |
- VREF -[dac_driver units]+                       |   CLKC - own clock buffer per comparator   |
-        TOPP, TOPN -[top_switch]- VCM -[cm_divider]- PDB                                     |
+ VINP -[tgate units]--+                              +------- cmp_pair (drawn core) --------+
+                      +- bottom plates -[cdac]- TOPP -+- A: in+ TOPP, in- TOPN - SR - DA ---+--+
+ VREF -[dac_driver units, 9 kOhm each]+   0.8 pF -|   |                                      |  |
+ VINN -[tgate units]--+                              +- B: in+ TOPN, in- TOPP - SR - DB ---+--+
+                      +- bottom plates -[cdac]- TOPN                                        |  |
+ VREF -[dac_driver units, 9 kOhm each]+   0.8 pF -|   CLKC - own clock buffer per comparator   |
+        TOPP, TOPN -[top_switch]- VCM (0.625 VDD) -[cm_divider]- PDB                         |
  CLK, PD -[clock_gen]- CLK_INT, CLKC, top, input and driver phases                          |
  START ---------------[sar_controller, SystemVerilog in d_cosim] <-- DA, DB ----------------+
-                        +-> TRACK, CMP_EN, DAC[7:0], DAC_N[7:0] to clock_gen and the drivers
+                        +-[line_driver]-> TRACK, CMP_EN, DAC[7:0], DAC_N[7:0]
                         +-> CODE[7:0], VALID, UPSET
 ```
 
@@ -85,23 +92,28 @@ Rows not yet met or not yet built are listed in `signoff/pending` with their rea
 ## Commands
 
 ```
-make sim     # six conversions at tt, with each code beside its ideal one
-make test    # builds the controller, runs the project's tests, then signoff run on every configuration
+make sim         # six conversions at tt, with each code beside its ideal one
+make layout      # draws the comparator core into build/layout/cmp_pair.gds
+make layout-png  # draws doc/cmp_pair_layout.png from it
+make crossings   # each block's shortest bench at the crossing corners, outside CI, into doc/crossings.md
+make test        # builds the controller and the core, runs the project's tests, then signoff run on every configuration
 ```
 
-`make test` is what CI runs (`.ci/run`). It needs the machine's ngspice 45, Verilator 5, the
-sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project does not
+`make test` is what CI runs (`.ci/run`). It needs the machine's ngspice 45, Verilator 5, Magic 8.3,
+the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project does not
 contain. `signoff` judges every row of `signoff/obelisk.toml` at the corners of the locked
-limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
+limits, and the drawn core's DRC, LVS and extraction in `signoff/cmp_pair.toml`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI prints, and nothing is signed off then.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file: cmp_pair and strongarm, cdac, tgate, top_switch, dac_driver, cm_divider, clock_gen, and the top level obelisk_adc |
+| `spice/` | one block a file: cmp_pair and strongarm, cdac, tgate, top_switch, dac_driver, cm_divider, clock_gen, line_driver, and the top level obelisk_adc |
+| `layout/` | the Magic script that draws cmp_pair, and the script that draws its picture |
+| `crossings/` | the configuration of the crossing corners and the script that writes `doc/crossings.md` |
 | `rtl/` | the SAR controller and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the word decoder that reads their output |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tests of the decoder and the planted faults |
-| `doc/` | design review, design failures and bench CPU times |
+| `doc/` | design review, design failures, crossing runs, bench CPU times and the core's layout picture |

@@ -99,16 +99,16 @@ the comparator clock rises flips an undisturbed decision at every corner. The st
 
 **Top plates above VDD at ff, 1.62 V, 125 C.** With VCM at 0.8 VDD the high top plate reached
 1.66 V during a full-scale MSB trial at 1.62 V, and the open top-switch PMOS (gate at VDD) drained
-the residue into VCM. VCM is now 0.625 VDD (three of eight equal divider units above it), which
-keeps every top plate about 0.25 V under VDD at 1.62 V. At 1.0 V the regular-Vt top-switch PMOS
+the residue into VCM. VCM is now 0.625 VDD (three of eight equal divider units above it). On
+its own this left the plates too close to VDD at ff_low (see below). At 1.0 V the regular-Vt top-switch PMOS
 with its n-well on VDD is at threshold at ss, -40 C (Vth 1.0 V in a one-transistor operating
 point), so its well now follows VCM while the switch is closed and goes to VDD when it opens
 (Vth 0.91 V, 1.76 mS per 100 um at ss_cold). An LVT top switch was tried first in the same
 operating point: at ff_low with the plate 0.2 V under VDD a 100 um LVT device leaked 307 nA
 against 11 nA for the regular one, so it was dropped.
 
-**LVT input pair tried for the lower common mode.** The top plates now convert at 0.82 V
-(1.62 V) to 0.88 V (1.98 V). An nfet_01v8_lvt input pair gave 3.96 mV sigma of offset difference
+**LVT input pair tried for the lower common mode.** Before the attenuation capacitor below, the
+top plates converted at 0.82 V (1.62 V) to 0.88 V (1.98 V). An nfet_01v8_lvt input pair gave 3.96 mV sigma of offset difference
 (offset, 30 samples, tt), against 2.05 mV for the regular-Vt pair at the same common mode, whose
 decision time at ss_cold is 1.38 ns (tdec). The input pair stays regular Vt.
 
@@ -132,6 +132,28 @@ that ties the well to VDD sitting in the steered well itself, so while the switc
 VDD side forward biased into the well at VCM. At 125 C that diode carried about 3 uA a side into
 VCM, which rose 0.15 V at ff_hot and 0.22 V at ff_low. The top_switch_leak row caught it (557 nA
 and 33 mV of headroom in edges_outer at ff_low). That PMOS now has its own well on VDD.
+
+**Top plates still within 0.08 V of VDD at ff_low.** With VCM at 0.625 VDD the high top plate
+still reached 1.54 V at 1.62 V (edges_outer at ff_low, 208 nA through the open top switch). Three
+things added up: the array's top swing was 0.89 of the input's, the top switch's channel charge
+lifted both plates by about 57 mV when it opened, and the comparators' release at each rising
+edge kicks the floating plates up by about 60 mV. A 96 um and a 128 um top switch injected less,
+but the tracking tau spread at ss_cold rose to 0.69 ns and 0.60 ns against 0.7 ns. Each top plate
+now carries a 0.8 pF MIM capacitor to VSS, which cuts its swing to 0.7 of the input's and its share
+of every kick. edges_outer at ff_low then gave 2.8 nA and 0.26 V of headroom, the kick shift at
+ff_hot fell from 0.063 to 0.018 LSB, and the common mode at ss_cold rose to 0.87 V. The divider's
+units went from 15 to 13 kOhm for the added load on VCM.
+
+**Kick search stopped on an unresolved latch.** On the extracted core at ss_cold a probe a few uV
+from a trip point left an SR latch between levels at the read, and the search gave up. A latch
+still between levels at the read lies on its trip point, so that probe now closes the bracket.
+
+**Two strikes of strike8 undone by the precharge on the drawn core.** At ss_cold the extracted
+core's clock buffers raise the comparator clock 0.62 ns after the clock pin is halfway down, 0.3 ns
+later than the schematic. Strikes 0.15 ns after that point landed while the precharge devices were
+still on, and two of B's strikes at bits of large overdrive (cycles 3 and 11 of one frame) left DA
+and DB equal. strike8 now strikes 0.3 ns after that point. The strike bench, whose decisions have
+only 20 mV of overdrive, caught both of its strikes at tt and ss_cold with the earlier timing.
 
 ## Power-down current
 
