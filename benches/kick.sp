@@ -88,7 +88,7 @@ xcmp vdd vss clkc topp topn da db cmp_pair
 * trip points are bracketed at once, each probe halving the wider bracket. A latch still
 * between levels at the read lies on its trip point, so the probe closes that bracket.
 let span = 4m
-let resolution = 20u
+let resolution = 40u
 let search_failed = 0
 let shift_lsb = 0
 

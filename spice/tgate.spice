@@ -5,7 +5,7 @@
 * pass the input
 * Both devices are LVT because regular-Vt gates leave a dead band near mid-supply at ss, 1.62 V, -40 C.
 xmn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1/8 of the MSB, L 0.5 for lower leakage
-xmp A ENB B WELL sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 3x NMOS, flattens the mid-range dip
+xmp A ENB B WELL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ conducts as 6/0.35 would, flattens the mid-range dip; L 0.5 because at ff, 1.62 V, 125 C an open 4.8/0.35 device leaks 91 nA from a 1.45 V input and this one about 18 nA
 
 * steer the n-well
 * The well follows A while the switch is closed and goes to VDD when it opens. A well left on
@@ -15,6 +15,6 @@ xmwp WELL ENB A WELL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xmwh WELL EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits VDD-to-input current while EN crosses
 
 * add the well capacitance
-* n-well to substrate, about 8 um by 4 um with its edge (estimate).
-cw_well WELL VSS 5f
+* n-well to substrate, about 12 um by 5 um with its edge (estimate).
+cw_well WELL VSS 8f
 .ends tgate

@@ -155,6 +155,14 @@ still on, and two of B's strikes at bits of large overdrive (cycles 3 and 11 of 
 and DB equal. strike8 now strikes 0.3 ns after that point. The strike bench, whose decisions have
 only 20 mV of overdrive, caught both of its strikes at tt and ss_cold with the earlier timing.
 
+**Open input switch leaking 1.8 uA at ff_low.** The first CI run with the ff_low corner failed
+track_off_leak at 1.83 uA against 1 uA. With VDD at 1.62 V the open LVT PMOS of an input switch
+has its gate only 0.17 V above a 1.45 V input, and a 4.8/0.35 um device leaked 91 nA into a
+grounded plate at ff and 125 C (one-transistor operating point). The PMOS is now 12/0.5 um, which
+conducts as 6/0.35 um would at ss_cold and leaks about 18 nA there. track at ff_low then gave
+0.20 uA with a 9.6/0.5 um device, and the tracking spread at ss_cold 0.55 ns with the 12/0.5 um
+one (0.59 ns at 9.6/0.5 um). The IN_ENB buffer was doubled for the larger gates.
+
 ## Power-down current
 
 **25.5 uA in power-down at ff_hot against the 5 uA stretch limit.** The LVT PMOS that ties each
