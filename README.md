@@ -89,6 +89,38 @@ The project adds rows of its own, from the design review.
 
 Rows not yet met or not yet built are listed in `signoff/pending` with their reason.
 
+## Comparator core layout
+
+The comparator core cmp_pair is drawn in Magic by `layout/cmp_pair.tcl` with the kit's MOS
+generators, and `make layout` writes it to `build/layout/cmp_pair.gds`. The device sizes are
+parameters at the top of the script and the placement follows them, so a width or length is
+changed there and in the netlist together.
+
+![cmp_pair layout](doc/cmp_pair_layout.png)
+
+Both comparators are drawn from one plan. The input pair of each is a single generated device of
+ten 4/0.5 um fingers, with a dummy at each end tied to the tail and ABBA units of two fingers that
+share a drain. The latch halves sit on mirrored axes, with the precharge devices outside them and
+the comparator's clock on its axis, and the output buffers and SR latch are mirror images for the
+OUTP and OUTN paths. Comparator B is the mirror image of A about the centre line. TOPP and TOPN
+cross there, so each reaches the in+ of one comparator and the in- of the other over the same
+length and with the same neighbours. Each comparator has its own p-tap rings around its NMOS and
+its own n-tap ring in its well, and its struck nodes are at least 10 um from the other's, which
+the layout script checks. The picture is drawn by `make layout-png`, which prints the revision
+of the layout script that drew it.
+
+| Port | Layer | Place |
+|---|---|---|
+| VDD | met1 | bridge between the n-tap rings, on the centre line |
+| VSS | met1 | bridge between the lower p-tap rings, on the centre line |
+| CLKC | met2 | on the centre line |
+| TOPP, TOPN | met3, met2 | stacked at the input crossing, on the centre line |
+| DA, DB | met3 | output column of each comparator |
+
+The struck nets DIPA, DINA, OUTPA, OUTNA, DIPB, DINB, OUTPB and OUTNB are labelled on met3, so
+the benches reach them by the same name in the schematic and in the flat extraction. The ports
+sit inside the cell, so the level above reaches them from above.
+
 ## Commands
 
 ```
