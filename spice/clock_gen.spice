@@ -72,7 +72,7 @@ xdly1 TOP_ENB DELAY1 VDD VSS clock_gen_inv wn=0.42 wp=0.84 l=0.5 lp=0.5 $ delay 
 xdly2 DELAY1 DELAY2 VDD VSS clock_gen_inv wn=0.42 wp=0.84 l=0.5 lp=0.5 $ delay stage
 xdly3 DELAY2 SAMPLE VDD VSS clock_gen_inv wn=0.42 wp=0.84 l=0.5 lp=0.5 $ delay stage
 xin1 SAMPLE IN_X VDD VSS clock_gen_inv wn=1.26 wp=5 $ taper 6, its rise opens the input switches
-xin2 IN_X IN_EN VDD VSS clock_gen_inv wn=5 wp=20 lp=0.25 $ 40 LVT NMOS gates and well switches, about 0.5 pF
+xin2 IN_X IN_EN VDD VSS clock_gen_inv wn=5 wp=20 lp=0.25 $ 40 LVT NMOS gates and well switches, about 0.9 pF
 xinb1 SAMPLE IN_Y VDD VSS clock_gen_inv wn=1.26 wp=2.52 $ taper 5
 xinb2 IN_Y IN_Z VDD VSS clock_gen_inv wn=3 wp=12 lp=0.25 $ taper 2
 xinb3 IN_Z IN_ENB VDD VSS clock_gen_inv wn=12 wp=24 $ 40 LVT PMOS gates, about 1.6 pF

@@ -4,7 +4,7 @@
 
 * pass the input
 * Both devices are LVT because regular-Vt gates leave a dead band near mid-supply at ss, 1.62 V, -40 C.
-xmn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1/8 of the MSB, L 0.5 for lower leakage
+xmn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ L 0.5 for lower leakage; as wide as the PMOS is strong at the ends of the range, so both sides of the array see alike impedances at full scale
 xmp A ENB B WELL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ conducts as 6/0.35 would, flattens the mid-range dip; L 0.5 because at ff, 1.62 V, 125 C an open 4.8/0.35 device leaks 91 nA from a 1.45 V input and this one about 18 nA
 
 * steer the n-well

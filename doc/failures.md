@@ -163,6 +163,18 @@ conducts as 6/0.35 um would at ss_cold and leaks about 18 nA there. track at ff_
 0.20 uA with a 9.6/0.5 um device, and the tracking spread at ss_cold 0.55 ns with the 12/0.5 um
 one (0.59 ns at 9.6/0.5 um). The IN_ENB buffer was doubled for the larger gates.
 
+**Kick shift of 0.093 LSB after the input switch grew.** The next CI run met every row, but the
+kick shift rose from 0.023 to 0.093 LSB at ff_low and 0.08 LSB at ff_hot. While the comparators
+kick, the bottom plates follow their top plate through the array and are held only by their own
+capacitance, and the larger PMOS drain of the input switch put more junction capacitance on them,
+which differs between a plate at VSS and one at VREF. Its impedance at the ends of the range also
+no longer matched the 1.6 um NMOS, which doubled the input-dependent charge that the top switch
+leaves when it opens (0.43 mV on the top plates at word 1 against 0.19 mV, a one-run probe at
+ff_low). A 4.8/0.5 um or 6/0.5 um PMOS with a 2.4 um NMOS cut the shift to 0.017 and 0.003 LSB
+but gave a tracking spread of 0.99 and 0.81 ns at ss_cold. The NMOS is now 3.2/0.5 um beside the
+12/0.5 um PMOS: kick shift 0.023 LSB at ff_low and ff_hot, tracking spread 0.46 ns at ss_cold
+(kick and track, run on a copy of the tree with this change).
+
 ## Power-down current
 
 **25.5 uA in power-down at ff_hot against the 5 uA stretch limit.** The LVT PMOS that ties each
