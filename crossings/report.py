@@ -3,6 +3,7 @@
 
 import glob
 import os
+import subprocess
 import sys
 
 HEADER = """# Crossing corners
@@ -39,6 +40,15 @@ def main(folder):
         print(f"crossings: no run logs in {folder}", file=sys.stderr)
         return 1
     print(HEADER)
+    try:
+        revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                  check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        print("crossings: can't read the revision of the tree", file=sys.stderr)
+        return 1
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "layout", "signoff", "crossings/crossings.toml"],
+                           capture_output=True, text=True).stdout.strip()
+    print(f"The runs below were made on revision {revision}{' with local changes' if dirty else ''} of the tree.\n")
     print("| Run | Figures | Rows |")
     print("|---|---|---|")
     failed = []

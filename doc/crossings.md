@@ -24,21 +24,23 @@ The wake from VCM and both top plates at VDD (wake_vdd) also runs at ss_cold and
 | track | input and top switches, arrays, clock_gen, cm_divider |
 | wake_vdd | the whole converter with the controller |
 
+The runs below were made on revision a795f0c of the tree.
+
 | Run | Figures | Rows |
 |---|---|---|
-| `signoff sim crossings/crossings.toml kick --corner ff_hot_highrc` | shift_lsb=0.018333 | kick_shift, met on the schematic: 0.0183333 LSB (at most 0.1) at ff_hot_highrc |
-| `signoff sim crossings/crossings.toml kick --corner fs` | shift_lsb=0.0066667 | kick_shift, met on the schematic: 0.00666667 LSB (at most 0.1) at fs |
-| `signoff sim crossings/crossings.toml kick --corner sf` | shift_lsb=0.011667 | kick_shift, met on the schematic: 0.0116667 LSB (at most 0.1) at sf |
-| `signoff sim crossings/crossings.toml kick --corner ss_cold_lowrc` | shift_lsb=0.011667 | kick_shift, met on the schematic: 0.0116667 LSB (at most 0.1) at ss_cold_lowrc |
+| `signoff sim crossings/crossings.toml kick --corner ff_hot_highrc` | shift_lsb=0.026667 | kick_shift, met on the schematic: 0.0266667 LSB (at most 0.1) at ff_hot_highrc |
+| `signoff sim crossings/crossings.toml kick --corner fs` | shift_lsb=0.0033333 | kick_shift, met on the schematic: 0.00333333 LSB (at most 0.1) at fs |
+| `signoff sim crossings/crossings.toml kick --corner sf` | shift_lsb=0.01 | kick_shift, met on the schematic: 0.01 LSB (at most 0.1) at sf |
+| `signoff sim crossings/crossings.toml kick --corner ss_cold_lowrc` | shift_lsb=0.01 | kick_shift, met on the schematic: 0.01 LSB (at most 0.1) at ss_cold_lowrc |
 | `signoff sim crossings/crossings.toml tdec --corner ff_hot_highrc` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5062e-08, edge_b1=3.5066e-08, edge_a3=9.7644e-08, edge_b3=9.7642e-08, tdec_a_rise_ns=0.71142, tdec_b_rise_ns=0.7154, tdec_a_fall_ns=0.79373, tdec_b_fall_ns=0.79116, worst_ns=0.79373 | decision_time, met on the schematic: 0.793726 ns (at most 4) at ff_hot_highrc<br>crossing_decision_time, met on the schematic: 0.793726 ns (at most 4) at ff_hot_highrc |
 | `signoff sim crossings/crossings.toml tdec --corner fs` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5391e-08, edge_b1=3.5397e-08, edge_a3=9.7989e-08, edge_b3=9.7986e-08, tdec_a_rise_ns=1.0408, tdec_b_rise_ns=1.0465, tdec_a_fall_ns=1.1379, tdec_b_fall_ns=1.1356, worst_ns=1.1379 | decision_time, met on the schematic: 1.1379 ns (at most 4) at fs<br>crossing_decision_time, met on the schematic: 1.1379 ns (at most 4) at fs |
 | `signoff sim crossings/crossings.toml tdec --corner sf` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5331e-08, edge_b1=3.5332e-08, edge_a3=9.7913e-08, edge_b3=9.7913e-08, tdec_a_rise_ns=0.9801, tdec_b_rise_ns=0.98165, tdec_a_fall_ns=1.0626, tdec_b_fall_ns=1.0627, worst_ns=1.0627 | decision_time, met on the schematic: 1.06267 ns (at most 4) at sf<br>crossing_decision_time, met on the schematic: 1.06267 ns (at most 4) at sf |
 | `signoff sim crossings/crossings.toml tdec --corner ss_cold_lowrc` | clock1=3.4351e-08, clock3=9.685e-08, edge_a1=3.6148e-08, edge_b1=3.6197e-08, edge_a3=9.8824e-08, edge_b3=9.8786e-08, tdec_a_rise_ns=1.7975, tdec_b_rise_ns=1.8462, tdec_a_fall_ns=1.974, tdec_b_fall_ns=1.935, worst_ns=1.974 | decision_time, met on the schematic: 1.97395 ns (at most 4) at ss_cold_lowrc<br>crossing_decision_time, met on the schematic: 1.97395 ns (at most 4) at ss_cold_lowrc |
-| `signoff sim crossings/crossings.toml track --corner ff_hot_highrc` | drv_off=4.7101e-10, top_close=7.3247e-10, in_close=1.6693e-09, top_open=3.8675e-10, in_open=1.0576e-09, drv_on=1.4326e-09, phase_drv_off_ns=0.47101, phase_top_close_ns=0.73247, phase_in_close_ns=1.6693, phase_top_open_ns=0.38675, phase_in_open_ns=1.0576, phase_drv_on_ns=1.4326, peak_p=1.3015, peak_n=1.2842, top_peak_over_v=-0.67851, rise_p0=2.2941e-09, rise_p1=2.3343e-09, rise_p2=2.313e-09, rise_p3=2.2895e-09, rise_p4=2.2531e-09, rise_p5=2.1623e-09, fall_n0=2.0933e-09, fall_n1=2.2209e-09, fall_n2=2.2709e-09, fall_n3=2.2947e-09, fall_n4=2.315e-09, fall_n5=2.3096e-09, tau_max_ns=1.0624, tau_min_ns=0.9527, tau_spread_ns=0.10968 and 5 more | track_tau, met on the schematic: 1.06238 ns (at most 8) at ff_hot_highrc<br>track_tau_spread, met on the schematic: 0.109679 ns (at most 0.7) at ff_hot_highrc<br>track_top_peak, met on the schematic: -0.678513 V (at most 0.3) at ff_hot_highrc<br>track_off_leak, met on the schematic: 0.0131199 uA (at most 1) at ff_hot_highrc |
-| `signoff sim crossings/crossings.toml track --corner fs` | drv_off=5.6135e-10, top_close=9.0768e-10, in_close=1.9935e-09, top_open=4.1534e-10, in_open=1.186e-09, drv_on=1.625e-09, phase_drv_off_ns=0.56135, phase_top_close_ns=0.90768, phase_in_close_ns=1.9935, phase_top_open_ns=0.41534, phase_in_open_ns=1.186, phase_drv_on_ns=1.6249, peak_p=1.1248, peak_n=1.1584, top_peak_over_v=-0.64163, rise_p0=1.9435e-09, rise_p1=2.0483e-09, rise_p2=2.0597e-09, rise_p3=2.0659e-09, rise_p4=1.9375e-09, rise_p5=1.8283e-09, fall_n0=1.8351e-09, fall_n1=1.9455e-09, fall_n2=2.0719e-09, fall_n3=2.0892e-09, fall_n4=2.053e-09, fall_n5=1.9772e-09, tau_max_ns=0.95083, tau_min_ns=0.83211, tau_spread_ns=0.11872 and 5 more | track_tau, met on the schematic: 0.950827 ns (at most 8) at fs<br>track_tau_spread, met on the schematic: 0.118717 ns (at most 0.7) at fs<br>track_top_peak, met on the schematic: -0.641634 V (at most 0.3) at fs<br>track_off_leak, met on the schematic: 0.000455561 uA (at most 1) at fs |
-| `signoff sim crossings/crossings.toml track --corner sf` | drv_off=5.3214e-10, top_close=9.1464e-10, in_close=2.0944e-09, top_open=4.447e-10, in_open=1.2194e-09, drv_on=1.6662e-09, phase_drv_off_ns=0.53214, phase_top_close_ns=0.91464, phase_in_close_ns=2.0945, phase_top_open_ns=0.4447, phase_in_open_ns=1.2193, phase_drv_on_ns=1.6662, peak_p=1.2348, peak_n=1.2405, top_peak_over_v=-0.55946, rise_p0=1.9606e-09, rise_p1=2.1223e-09, rise_p2=2.2268e-09, rise_p3=2.2456e-09, rise_p4=2.1306e-09, rise_p5=1.9778e-09, fall_n0=1.9543e-09, fall_n1=2.0985e-09, fall_n2=2.2405e-09, fall_n3=2.2375e-09, fall_n4=2.1469e-09, fall_n5=1.994e-09, tau_max_ns=1.022, tau_min_ns=0.88943, tau_spread_ns=0.1326 and 5 more | track_tau, met on the schematic: 1.02203 ns (at most 8) at sf<br>track_tau_spread, met on the schematic: 0.1326 ns (at most 0.7) at sf<br>track_top_peak, met on the schematic: -0.559458 V (at most 0.3) at sf<br>track_off_leak, met on the schematic: 0.000109616 uA (at most 1) at sf |
-| `signoff sim crossings/crossings.toml track --corner ss_cold_lowrc` | drv_off=7.274e-10, top_close=1.2908e-09, in_close=2.948e-09, top_open=5.6862e-10, in_open=1.6136e-09, drv_on=2.2488e-09, phase_drv_off_ns=0.7274, phase_top_close_ns=1.2908, phase_in_close_ns=2.948, phase_top_open_ns=0.56862, phase_in_open_ns=1.6136, phase_drv_on_ns=2.2488, peak_p=1.1965, peak_n=1.2022, top_peak_over_v=-0.41775, rise_p0=1.881e-09, rise_p1=2.1367e-09, rise_p2=2.592e-09, rise_p3=2.4008e-09, rise_p4=1.9971e-09, rise_p5=1.8564e-09, fall_n0=1.9578e-09, fall_n1=2.1527e-09, fall_n2=2.6735e-09, fall_n3=2.5295e-09, fall_n4=2.0983e-09, fall_n5=1.9189e-09, tau_max_ns=1.2168, tau_min_ns=0.84489, tau_spread_ns=0.37187 and 5 more | track_tau, met on the schematic: 1.21676 ns (at most 8) at ss_cold_lowrc<br>track_tau_spread, met on the schematic: 0.37187 ns (at most 0.7) at ss_cold_lowrc<br>track_top_peak, met on the schematic: -0.417754 V (at most 0.3) at ss_cold_lowrc<br>track_off_leak, met on the schematic: 2.84905e-05 uA (at most 1) at ss_cold_lowrc |
-| `signoff sim crossings/crossings.toml wake_vdd --corner ff_hot_highrc` | vcm_at_sample_v=1.2918, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at ff_hot_highrc |
+| `signoff sim crossings/crossings.toml track --corner ff_hot_highrc` | drv_off=4.7097e-10, top_close=7.3241e-10, in_close=1.7716e-09, top_open=3.9385e-10, in_open=1.1586e-09, drv_on=1.5399e-09, phase_drv_off_ns=0.47097, phase_top_close_ns=0.7324, phase_in_close_ns=1.7716, phase_top_open_ns=0.39385, phase_in_open_ns=1.1586, phase_drv_on_ns=1.5399, peak_p=1.4455, peak_n=1.355, top_peak_over_v=-0.53455, rise_p0=2.2669e-09, rise_p1=2.4227e-09, rise_p2=2.4443e-09, rise_p3=2.4444e-09, rise_p4=2.4176e-09, rise_p5=2.3293e-09, fall_n0=2.235e-09, fall_n1=2.3427e-09, fall_n2=2.4019e-09, fall_n3=2.4146e-09, fall_n4=2.404e-09, fall_n5=2.32e-09, tau_max_ns=1.1125, tau_min_ns=1.0172, tau_spread_ns=0.095294 and 5 more | track_tau, met on the schematic: 1.11248 ns (at most 8) at ff_hot_highrc<br>track_tau_spread, met on the schematic: 0.0952937 ns (at most 0.7) at ff_hot_highrc<br>track_top_peak, met on the schematic: -0.534545 V (at most 0.3) at ff_hot_highrc<br>track_off_leak, met on the schematic: 0.0110703 uA (at most 1) at ff_hot_highrc |
+| `signoff sim crossings/crossings.toml track --corner fs` | drv_off=5.6123e-10, top_close=9.0745e-10, in_close=2.0969e-09, top_open=4.1931e-10, in_open=1.2726e-09, drv_on=1.7369e-09, phase_drv_off_ns=0.56123, phase_top_close_ns=0.90745, phase_in_close_ns=2.0969, phase_top_open_ns=0.41931, phase_in_open_ns=1.2726, phase_drv_on_ns=1.7369, peak_p=1.1504, peak_n=1.1704, top_peak_over_v=-0.62961, rise_p0=1.9063e-09, rise_p1=2.1034e-09, rise_p2=2.1912e-09, rise_p3=2.2048e-09, rise_p4=2.0985e-09, rise_p5=2.0144e-09, fall_n0=2.0162e-09, fall_n1=2.1006e-09, fall_n2=2.2008e-09, fall_n3=2.2128e-09, fall_n4=2.1384e-09, fall_n5=1.9414e-09, tau_max_ns=1.0071, tau_min_ns=0.8676, tau_spread_ns=0.13949 and 5 more | track_tau, met on the schematic: 1.00709 ns (at most 8) at fs<br>track_tau_spread, met on the schematic: 0.139492 ns (at most 0.7) at fs<br>track_top_peak, met on the schematic: -0.629606 V (at most 0.3) at fs<br>track_off_leak, met on the schematic: 6.8953e-05 uA (at most 1) at fs |
+| `signoff sim crossings/crossings.toml track --corner sf` | drv_off=5.3208e-10, top_close=9.1454e-10, in_close=2.2147e-09, top_open=4.4488e-10, in_open=1.2959e-09, drv_on=1.7864e-09, phase_drv_off_ns=0.53208, phase_top_close_ns=0.91454, phase_in_close_ns=2.2147, phase_top_open_ns=0.44488, phase_in_open_ns=1.2959, phase_drv_on_ns=1.7864, peak_p=1.2437, peak_n=1.2503, top_peak_over_v=-0.54969, rise_p0=1.917e-09, rise_p1=2.0026e-09, rise_p2=2.1796e-09, rise_p3=2.311e-09, rise_p4=2.2258e-09, rise_p5=2.1172e-09, fall_n0=2.0991e-09, fall_n1=2.2057e-09, fall_n2=2.3134e-09, fall_n3=2.2246e-09, fall_n4=2.0168e-09, fall_n5=1.9355e-09, tau_max_ns=1.0529, tau_min_ns=0.87245, tau_spread_ns=0.18043 and 5 more | track_tau, met on the schematic: 1.05288 ns (at most 8) at sf<br>track_tau_spread, met on the schematic: 0.180433 ns (at most 0.7) at sf<br>track_top_peak, met on the schematic: -0.54969 V (at most 0.3) at sf<br>track_off_leak, met on the schematic: 0.000191891 uA (at most 1) at sf |
+| `signoff sim crossings/crossings.toml track --corner ss_cold_lowrc` | drv_off=7.2728e-10, top_close=1.2905e-09, in_close=3.1171e-09, top_open=5.6886e-10, in_open=1.7074e-09, drv_on=2.4238e-09, phase_drv_off_ns=0.72728, phase_top_close_ns=1.2905, phase_in_close_ns=3.1171, phase_top_open_ns=0.56886, phase_in_open_ns=1.7074, phase_drv_on_ns=2.4238, peak_p=1.2007, peak_n=1.2077, top_peak_over_v=-0.41227, rise_p0=1.8083e-09, rise_p1=1.9435e-09, rise_p2=2.3054e-09, rise_p3=2.3733e-09, rise_p4=2.0739e-09, rise_p5=1.9972e-09, fall_n0=2.0474e-09, fall_n1=2.185e-09, fall_n2=2.5639e-09, fall_n3=2.2283e-09, fall_n4=1.9475e-09, fall_n5=1.8615e-09, tau_max_ns=1.1669, tau_min_ns=0.82299, tau_spread_ns=0.34389 and 5 more | track_tau, met on the schematic: 1.16688 ns (at most 8) at ss_cold_lowrc<br>track_tau_spread, met on the schematic: 0.343887 ns (at most 0.7) at ss_cold_lowrc<br>track_top_peak, met on the schematic: -0.412266 V (at most 0.3) at ss_cold_lowrc<br>track_off_leak, met on the schematic: 3.34623e-05 uA (at most 1) at ss_cold_lowrc |
+| `signoff sim crossings/crossings.toml wake_vdd --corner ff_hot_highrc` | vcm_at_sample_v=1.2915, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at ff_hot_highrc |
 | `signoff sim crossings/crossings.toml wake_vdd --corner ff_low` | vcm_at_sample_v=1.014, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at ff_low |
 | `signoff sim crossings/crossings.toml wake_vdd --corner fs` | vcm_at_sample_v=1.132, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at fs |
 | `signoff sim crossings/crossings.toml wake_vdd --corner sf` | vcm_at_sample_v=1.1317, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at sf |
