@@ -53,41 +53,61 @@ clocks after that.
 
 ## Results
 
-Every figure below is on the schematic: first-cut transistors with junction areas and estimated
-wire loads. No figure comes from an extracted layout or from the model yet, because neither
-exists. Each figure was made by `signoff sim signoff/obelisk.toml BENCH --corner CORNER` on this
-revision on 2026-12-22 (offset with `--samples 30`), one run for each bench and corner listed.
-`make test` runs them all again through `signoff run`.
+The figures below come from the CI run of revision a795f0c on 2026-12-22 (`.ci/run` on a clean
+clone, which runs `signoff run` on `signoff/obelisk.toml` and `signoff/cmp_pair.toml`). In every
+bench the comparator core cmp_pair is simulated as extracted from its layout (capacitance only),
+and every other block as its schematic with junction areas and estimated wire loads. No figure
+comes from the model, which is not built yet. Each figure is the worst over the corners listed,
+at the corner named. The five corners are tt, ss_cold, ss_hot, ff_hot and ff_low.
 
 | Row | Limit | Figure | Bench and corners |
 |---|---|---|---|
 | conversion_typ | at most 1 LSB | 0 LSB | conv6, tt |
-| conversion | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot, 1 LSB at ss_hot | conv6, all four |
-| strike_caught | 0 missed | 0 | strike, all four |
-| strike_code | at most 1 LSB | 0 LSB | strike, all four |
-| offset_difference | sigma at most 6 mV | 2.65 mV | offset, tt, 30 samples |
-| decision_time | at most 4 ns | 1.16 ns at ss_cold, 1.18 ns at ss_hot | tdec |
-| wakeup | at most 2 us | 1.58 us | wake, all four |
-| power | at most 350 uW | 62.8 uW | conv6, tt |
+| conversion | at most 1 LSB | 0 LSB | conv6, all five |
+| strike_caught | 0 missed | 0 | strike, all five |
+| strike_code | at most 1 LSB | 0 LSB | strike, all five |
+| offset_difference | sigma at most 6 mV | 2.59 mV | offset, tt, 30 samples |
+| decision_time | at most 4 ns | 1.98 ns (ss_cold), 1.55 ns (ss_hot) | tdec, ss_cold and ss_hot |
+| wakeup | at most 2 us | 1.58 us | wake, all five |
+| power | at most 350 uW | 101.6 uW | conv6, tt |
 | sndr | at least 46 dB | not built | model |
 | model_agreement | at most 1 LSB | not built | agree |
 | logic_bench, reset_unknowns | 0 | not built | logic |
 | setup_slack, hold_slack, route_violations | 0 or more, 0 | not built | flow |
-| pd_current (stretch) | at most 5 uA | 8.63 uA, unmet | pdn, ff_hot |
-| strike_all_bits (stretch) | 0 missed | 0 | strike8, all four |
+| pd_current (stretch) | at most 5 uA | 2.88 uA | pdn, ff_hot |
+| strike_all_bits (stretch) | 0 missed | 0 | strike8, all five |
 
 The project adds rows of its own, from the design review.
 
 | Row | Limit | Figure | Bench and corners |
 |---|---|---|---|
-| track_tau | at most 8 ns | 1.40 ns worst (ss_cold) | track, all four |
-| track_tau_spread | at most 0.7 ns | 0.41 ns worst (ss_cold) | track, all four |
-| track_top_peak | at most 0.3 V above VDD | 0.25 V below VDD at worst (ss_cold) | track, all four |
-| track_off_leak | at most 1 uA | 0.025 uA worst (ss_hot) | track, all four |
-| conversion_alternating | at most 1 LSB | 0 LSB | conv_alt, tt and ss_cold |
-| strike_false_upset | 0 | 0 | strike, all four |
+| conversion_edges_outer | 0 wrong codes | 0 | edges_outer, all five |
+| conversion_edges_inner | 0 wrong codes | 0 | edges_inner, all five |
+| conversion_mismatch | at most 1 LSB in every sample | 1 LSB in four samples, 0 in one | conv6_mismatch, tt, 5 samples |
+| top_switch_leak | at most 20 nA | 1.59 nA (ff_low) | edges_outer, all five |
+| kick_shift | at most 0.1 LSB | 0.023 LSB (ff_hot and ff_low) | kick, all five |
+| track_tau | at most 8 ns | 1.61 ns (ss_cold) | track, all five |
+| track_tau_spread | at most 0.7 ns | 0.46 ns (ss_cold) | track, all five |
+| track_top_peak | at most 0.3 V above VDD | 0.40 V below VDD (ss_cold) | track, all five |
+| track_off_leak | at most 1 uA | 0.25 uA (ff_low) | track, all five |
+| strike_false_upset | 0 | 0 | strike, all five |
+| strike_regen | 0 missed | 0 | strike_regen, all five |
 
-Rows not yet met or not yet built are listed in `signoff/pending` with their reason.
+`signoff/cmp_pair.toml` passes on the drawn core: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match of 62 devices and 7 ports, 1308 um2, and the decision time of the
+core alone (core_decision_time, at most 4 ns) met at ss_cold. The planted layout fault
+(`tests/faults/uncrossed_inputs.patch`) turns its LVS from a match into a failure, and the planted
+input-switch fault (`tests/faults/regular_vt_input_switch.patch`) fails track_tau_spread.
+
+Note that conversion_mismatch is met at its limit, not with margin. The six conv6 inputs lie 0.33
+to 0.47 LSB from their transitions, and the untrimmed offset of the primary comparator (2.6 mV
+sigma for the pair's difference at the comparator, about 1.4 times that at the input because of the
+top-plate attenuation) moves a code by one LSB in four of the five samples. The edges and kick rows
+hold the nominal circuit to a quarter and a tenth of an LSB. The crossing corners (ss at 1.62 V and
+-40 C with R and C low, ff at 1.98 V and 125 C with R and C high, sf and fs) are recorded in
+`doc/crossings.md`. The budget of VCM within 30 mV by the first sample holds at every crossing
+except the wake from VDD at ff_hot_highrc, where VCM is 54 mV high, and the first word is still
+right there. Rows not yet met or not yet built are listed in `signoff/pending` with their reason.
 
 ## Comparator core layout
 

@@ -1,25 +1,30 @@
 # Bench run times
 
-Each time is that of one ngspice run, from the command file that `signoff sim` writes in the
-run folder to the end of the run's log, on 2026-12-22 with this revision. Every run uses one
-thread, and eight runs shared the eight cores, so the figures include some slowing from the
-shared memory bus. Loading the kit's models takes about 12 s of each run. The decoder that reads
-the words after a run takes under a second and is not included.
+Each time is that of one ngspice run, from the deck that `signoff run` writes in the run folder to
+the end of its log, in the CI run of revision a795f0c on 2026-12-22 on eight cores. Every run uses
+one thread and the KLU solver, and eight runs share the eight cores. The crossing runs of
+`make crossings` (four at a time) shared the machine until about 06:25, so the runs that started
+before then (conv6, strike, strike8, wake, pdn, tdec, track) are slower here than alone. Loading
+the kit's models takes about 12 s of each run.
 
-| Bench | Corner | Seconds | Simulated time |
+| Bench | Simulated time | tt | Slowest corner |
 |---|---|---|---|
-| conv6 | tt | 231 | 4.27 us |
-| conv6 | ss_cold, ss_hot, ff_hot | 218, 225, 212 | 4.27 us |
-| conv_alt | tt | 156 | 3.27 us |
-| strike | tt | 139 | 2.76 us |
-| strike8 | tt | 318 | 4.77 us |
-| wake | tt | 108 | 2.3 us |
-| track | tt | 51 to 75 | 1.5 us |
-| offset | tt, one sample | 4 to 6 | 20 single decisions |
-| tdec | ss_cold | 1 | 113 ns |
-| pdn | ff_hot | 15 | 1 us |
+| conv6 | 4.27 us | 362 s | 392 s (ss_cold) |
+| conv6_mismatch | 4.27 us | 249 to 301 s, five samples | |
+| edges_outer | 4.27 us | 319 s | 319 s (tt) |
+| edges_inner | 4.27 us | 276 s | 304 s (ff_hot) |
+| strike | 2.76 us | 210 s | 244 s (ff_hot) |
+| strike8 | 4.77 us | 416 s | 460 s (ss_cold) |
+| strike_regen | 3.76 us | 255 s | 265 s (ss_hot) |
+| wake | 2.3 us | 226 s | 226 s (tt) |
+| kick | about 35 decisions of 30 ns | 208 s | 208 s (tt, ss_cold) |
+| track | 1.5 us | 62 s | 82 s (ss_hot) |
+| offset | 22 single decisions a sample | under 10 s a sample | 30 samples |
+| tdec | 113 ns | 1 s | 2 s (ss_hot) |
+| pdn | 1 us | | 35 s (ff_hot) |
 
-Run alone, `make sim` (conv6 at tt) took 268 s of processor time, so the shared bus cost
-little. The longest single run is strike8, at about 5.5 minutes, under the 8-minute limit for any run.
-A whole `signoff run` holds about 4,100 s of runs, which is about 9 minutes on eight cores
-before the planted fault and the build. The controller library builds in about 7 s.
+The spec check of `signoff/obelisk.toml` took 1708 s and the planted fault 52 s, and the whole
+`.ci/run` took 29.7 minutes. In the CI run of revision c380d3f, which had the machine to itself and
+differs only in the input switch's NMOS and the planted fault's patch, the spec check took 1460 s,
+the longest run was strike8 at ss_cold in 355 s, and `.ci/run` took 25 minutes with the planted
+fault refused by its patch (since mended).
