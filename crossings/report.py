@@ -54,7 +54,11 @@ def main(folder):
     failed = []
     for path in logs:
         run = os.path.basename(path)[:-4]
-        bench, corner = run.split("_", 1) if not run.startswith("wake_vdd") else ("wake_vdd", run[len("wake_vdd_"):])
+        folders = glob.glob(os.path.join(path[:-4], "spec", "*", "*", ""))
+        if len(folders) != 1:
+            print(f"crossings: {run} has no single run folder under spec/", file=sys.stderr)
+            return 1
+        bench, corner = folders[0].split(os.sep)[-3:-1]
         with open(path) as handle:
             lines = [line.strip() for line in handle if line.strip()]
         figures = [line.split(": ", 1)[1] for line in lines if line.startswith(f"{bench} {corner}: ")]
