@@ -127,7 +127,8 @@ cross there, so each reaches the in+ of one comparator and the in- of the other 
 length and with the same neighbours. Each comparator has its own p-tap rings around its NMOS and
 its own n-tap ring in its well, and its struck nodes are at least 10 um from the other's, which
 the layout script checks. The picture is drawn by `make layout-png`, which prints the revision
-of the layout script that drew it.
+of the layout script that drew it. The one above was drawn at revision 778136b, and the layout
+script has not changed since.
 
 | Port | Layer | Place |
 |---|---|---|
