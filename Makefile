@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/cmp_pair.gds
 LAYOUT_LOG := build/layout/magic.log
 
-.PHONY: build layout layout-png sim unit signoff test clean crossings
+.PHONY: build layout layout-png sim unit flow signoff test clean crossings
 
 build: $(COSIM_LIB)
 
@@ -51,6 +51,10 @@ sim: build
 # measurement scripts
 unit:
 	python3 -m pytest -q tests
+
+# controller through the stock OpenROAD flow, slow and fast corners
+flow:
+	bash flow/run.sh
 
 # every configuration, then the open items
 signoff: build layout
