@@ -29,7 +29,7 @@ module obelisk_adc_model #(
   real vcm_ratio;                        // VCM / VDD, cm_divider
   real weight_p [0:BITS];                // top-plate volts per bottom-plate volt, index BITS is the dummy
   real weight_n [0:BITS];
-  real capacitance_p, capacitance_n;     // sampling capacitance of each side, F
+  real capacitance_p, capacitance_n;     // top-plate capacitance of each side, F
   real temperature_k;
   int  track_points;
   real track_v [0:MAX_POINTS-1];         // input level, V
@@ -43,8 +43,13 @@ module obelisk_adc_model #(
 
   // Read the parameter file, one "name value" pair a line
   // A plusarg can name the file and the seed in place of the parameters.
+  localparam real UNSET = -1.0e30;
   string path;
   int    seed;
+
+  function automatic bit unset(input real value);
+    return value <= UNSET;
+  endfunction
 
   initial begin : read_parameters
     int    file, count, index, loaded;
@@ -57,6 +62,18 @@ module obelisk_adc_model #(
     if (file == 0) $fatal(1, "model: can't open %s", path);
     track_points = 0;
     loaded = 0;
+    vcm_ratio = UNSET; capacitance_p = UNSET; capacitance_n = UNSET; temperature_k = UNSET;
+    trip_a = UNSET; trip_b = UNSET; t0_a = UNSET; t0_b = UNSET; tau_a = UNSET; tau_b = UNSET;
+    v0_a = UNSET; v0_b = UNSET; noise_a = UNSET; noise_b = UNSET;
+    for (int index = 0; index <= BITS; index++) begin
+      weight_p[index] = UNSET;
+      weight_n[index] = UNSET;
+    end
+    for (int index = 0; index < MAX_POINTS; index++) begin
+      track_v[index] = UNSET;
+      track_tau_p[index] = UNSET;
+      track_tau_n[index] = UNSET;
+    end
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %f\n", name, value);
       if (count != 2) $fatal(1, "model: unreadable line in %s", path);
@@ -86,7 +103,18 @@ module obelisk_adc_model #(
       else $fatal(1, "model: unknown parameter %s in %s", name, path);
     end
     $fclose(file);
+
+    // Refuse a file that leaves a parameter out
     if (track_points < 2) $fatal(1, "model: %s holds fewer than two tracking points", path);
+    if (unset(vcm_ratio) || unset(capacitance_p) || unset(capacitance_n) || unset(temperature_k)
+        || unset(trip_a) || unset(trip_b) || unset(t0_a) || unset(t0_b) || unset(tau_a) || unset(tau_b)
+        || unset(v0_a) || unset(v0_b) || unset(noise_a) || unset(noise_b))
+      $fatal(1, "model: %s leaves out a plate, comparator or noise parameter", path);
+    for (int index = 0; index <= BITS; index++)
+      if (unset(weight_p[index]) || unset(weight_n[index])) $fatal(1, "model: %s leaves out weight %0d", path, index);
+    for (int index = 0; index < track_points; index++)
+      if (unset(track_v[index]) || unset(track_tau_p[index]) || unset(track_tau_n[index]))
+        $fatal(1, "model: %s leaves out tracking point %0d", path, index);
     $display("model: %0d parameters from %s", loaded, path);
   end
 
@@ -167,10 +195,19 @@ module obelisk_adc_model #(
   end
 
   // Sample when the top plates open, with the kT/C noise of each side
+  // The top plate takes kT/C of its whole capacitance, which the attenuation (the sum of the
+  // weights) refers back to the input.
+  function automatic real attenuation(input bit side_n);
+    real sum;
+    sum = 0.0;
+    for (int index = 0; index <= BITS; index++) sum += side_n ? weight_n[index] : weight_p[index];
+    return sum;
+  endfunction
+
   always @(negedge track) begin
     follow($realtime);
-    sample_p = bottom_p + normal() * $sqrt(BOLTZMANN * temperature_k / capacitance_p);
-    sample_n = bottom_n + normal() * $sqrt(BOLTZMANN * temperature_k / capacitance_n);
+    sample_p = bottom_p + normal() * $sqrt(BOLTZMANN * temperature_k / capacitance_p) / attenuation(1'b0);
+    sample_n = bottom_n + normal() * $sqrt(BOLTZMANN * temperature_k / capacitance_n) / attenuation(1'b1);
   end
 
   // Top plates for the present DAC word
