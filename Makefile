@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/cmp_pair.gds
 LAYOUT_LOG := build/layout/magic.log
 
-.PHONY: build layout layout-png sim unit logic flow signoff test clean crossings
+.PHONY: build layout layout-png sim unit logic flow signoff test clean crossings linearity upset-rate datasheet-runs plots
 
 build: $(COSIM_LIB)
 
@@ -80,6 +80,37 @@ crossings: build layout
 	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; \
 	   echo "crossings: $$0 at $$1 finished"'
 	python3 crossings/report.py build/crossings > doc/crossings.md
+
+# model records outside CI, written up in doc/linearity.md and doc/upsets.md
+# Each corner runs nominal and with four fixed-seed mismatch samples, one corner at a time.
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot ff_low
+REVISION = $(shell git rev-parse --short HEAD)
+
+linearity:
+	rm -rf build/records/linearity
+	signoff sim records/records.toml linearity --corner tt --out build/records/linearity/nominal
+	signoff sim records/records.toml linearity --corner tt --samples 4 --out build/records/linearity/mismatch
+	python3 records/report.py linearity build/records/linearity --revision $(REVISION) > build/records/linearity.md
+	mv build/records/linearity.md doc/linearity.md
+
+upset-rate:
+	rm -rf build/records/upsets
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim records/records.toml upsets --corner $$corner --out build/records/upsets/nominal_$$corner && \
+		signoff sim records/records.toml upsets --corner $$corner --samples 4 --out build/records/upsets/mismatch_$$corner \
+		|| exit 1; \
+	done
+	python3 records/report.py upsets build/records/upsets --revision $(REVISION) > build/records/upsets.md
+	mv build/records/upsets.md doc/upsets.md
+
+# transistor and model runs at tt behind the datasheet's plots
+datasheet-runs: build layout
+	rm -rf build/datasheet
+	signoff sim records/records.toml waveforms --corner tt --out build/datasheet/waveforms
+	signoff sim signoff/obelisk.toml model --corner tt --out build/datasheet/model
+
+plots:
+	python3 doc/plots.py --revision $(REVISION)
 
 clean:
 	rm -rf build

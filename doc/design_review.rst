@@ -5,9 +5,10 @@ The plan of Obelisk-Twin was reviewed before any circuit existed, a second round
 raised against the plan and the specification later, and a third round was held on the first
 circuit. Each finding below gives the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it. Runs named ``conv6``, ``strike``, ``strike8``,
-``strike_regen``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``track``, ``kick``, ``edges_outer``
-and ``edges_inner`` are the benches of ``signoff/obelisk.toml``, run by ``signoff run`` at the
-corners that their rows name. The crossing runs are made by ``make crossings`` outside CI and
+``strike_regen``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``track``, ``kick``, ``edges_outer``,
+``edges_inner``, ``model``, ``agree``, ``logic`` and ``flow`` are the benches of
+``signoff/obelisk.toml``, run by ``signoff run`` at the corners that their rows name. The logic
+bench cases are those of ``tests/logic/logic_tb.sv``, which the ``logic`` bench runs in Icarus. The crossing runs are made by ``make crossings`` outside CI and
 recorded in ``doc/crossings.md``.
 A finding whose covering test is not built yet says so, and stands in ``signoff/pending``.
 
@@ -62,8 +63,8 @@ First round
      - VALID pulsed only when CODE changed, so the strike bench's three equal words showed VALID
        low in both struck frames, and a wake at code 0 never showed VALID.
      - VALID is high for one cycle after every frame that yields a word.
-     - ``strike`` (three frames of code 130). The logic bench case with two equal words in a
-       row comes with the controller bench (pending).
+     - ``strike`` (three frames of code 130); logic bench case ``two_equal_words`` (code 130
+       twice in a row, VALID on both), and ``start_held_high``, whose first word is code 0.
    * - DR-6
      - high
      - The bit is not DA, because DA = 1 means the DAC is above the input. A strike on the
@@ -82,17 +83,19 @@ First round
      - medium
      - A START pulse during wake-up was dropped, so no frame ever began.
      - A pending START is kept through wake-up and busy frames.
-     - Logic bench case (START at cycle 5 after release, VALID at cycle 51), which comes with
-       the controller bench (pending). ``conv6`` and ``wake`` hold START high from before the
-       release.
+     - Logic bench case ``start_at_cycle_5`` (START sampled at the fifth edge after release,
+       VALID at edge 51). ``conv6`` and ``wake`` hold START high from before the release.
    * - DR-9
      - medium
      - A strike in A and then one in B at the re-decision give the opposite disagreement, and
        the plan took DA without UPSET.
      - The opposite disagreement sets UPSET and the bit is decided once more, or the frame gives
        no word when no cycle is left.
-     - Logic bench cases (1,0) then (1,0), (1,0) then (0,1), (0,1) then (1,1), with the
-       controller bench (pending); ``strike8``.
+     - Logic bench cases ``a_then_a_same_disagreement`` ((1,0) then (1,0)),
+       ``a_then_b_opposite_disagreement`` ((1,0) then (0,1)) and ``b_then_both_agree_high``
+       ((0,1) then (1,1)); ``strike8``. The planted fault
+       ``tests/faults/unflagged_opposite_disagreement.patch`` brings back the plan's rule and
+       fails ``logic_bench``.
    * - DR-10
      - medium
      - Timing the SR latch output fails when two decisions agree, because it does not move.

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Model records as Markdown, from the run folders of make linearity and make upset-rate"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class ReportError(Exception):
+    """A run folder holds no finished run."""
+
+
+def runs(folder, bench):
+    """Each run of a bench under folder: (label, corner, sample, figures), nominal runs first."""
+    found = []
+    for log in sorted(Path(folder).glob(f"*/spec/{bench}/*/command.log")):
+        name = log.parent.name
+        corner, _, sample = name.partition("_sample_")
+        figures = {}
+        for line in log.read_text().split("\n"):
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match[1]] = float(match[2])
+        found.append((log.parent.parent.parent.parent.name, corner, int(sample) if sample else 0, figures))
+    if not found:
+        raise ReportError(f"no runs of {bench} under {folder}")
+    return sorted(found, key=lambda run: (run[1], run[2]))
+
+
+def complete(figures, names):
+    """True when a run printed every figure; a failed run prints none and is listed as failed."""
+    return all(name in figures for name in names)
+
+
+def linearity(folder, revision):
+    lines = [
+        "# Linearity of the model",
+        "",
+        "The linearity below is that of the real-number model, with every parameter taken from the block",
+        "runs at the corner (model/obelisk_adc_model.sv, benches/model/bench.py). It is measured by the",
+        "ramp-histogram method of \"Built-In Self-Test Circuit for Total Ionizing Dose Radiation Effects",
+        "in Analog-to-Digital Converters\" (Mikkola et al., section BIST Design Overview): a linear ramp from",
+        "-1.02 to +1.02 of full scale is converted 20480 times at 2 MS/s, so each inner code is hit about",
+        "78 times. A code's DNL is its hits over the mean hits of codes 1 to 254, less one, and INL is the",
+        "running sum of DNL (end-point INL). Codes 0 and 255 also collect the overrange and are left out.",
+        "",
+        f"The runs are those of `make linearity` at revision {revision}: `signoff sim records/records.toml",
+        "linearity` at tt, once nominal and once with four fixed-seed mismatch samples (seeds 1 to 4),",
+        "whose capacitor and comparator mismatch reach the model through its parameters.",
+        "",
+        "| Run | DNL max (LSB) | DNL min (LSB) | \\|INL\\| max (LSB) | Missing codes | Fewest hits | Frames with no word |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for label, corner, sample, figures in runs(folder, "linearity"):
+        name = f"{corner}, mismatch seed {sample}" if sample else f"{corner}, nominal"
+        if not complete(figures, ["dnl_max_lsb", "dnl_min_lsb", "inl_max_lsb", "missing_codes", "fewest_hits",
+                                  "no_words"]):
+            lines.append(f"| {name} | the run failed and printed no figures (see its command.log) | | | | | |")
+            continue
+        lines.append(f"| {name} | {figures['dnl_max_lsb']:+.3f} | {figures['dnl_min_lsb']:+.3f} | "
+                     f"{figures['inl_max_lsb']:.3f} | {figures['missing_codes']:.0f} | {figures['fewest_hits']:.0f} | "
+                     f"{figures['no_words']:.0f} |")
+    lines += [
+        "",
+        "This file is written by records/report.py from the run folders; the transfer curve with DNL and",
+        "INL in doc/datasheet.md comes from the nominal run.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def upsets(folder, revision):
+    lines = [
+        "# False UPSET and lost words of the model",
+        "",
+        "With no strike, UPSET can still be set when the two comparators disagree on a residue that lies",
+        "between their trip points and noise then makes the re-decision agree. A frame gives no word when",
+        "more disagreements come than the six spare cycles can decide again. The rates below are those",
+        "of the real-number model over a slow ramp across full scale (8192 frames, 32 a code), with each",
+        "comparator's trip point from the offset bench (benches/offset.sp) and its input-referred noise",
+        "estimated from .noise, all at the corner. The noise is an estimate, because ngspice's devices",
+        "are silent in transient. Each corner runs nominal, where the trip points lie within a fraction",
+        "of a millivolt, and with four fixed-seed mismatch samples (seeds 1 to 4), whose offset",
+        "differences are those of real parts.",
+        "",
+        f"The runs are those of `make upset-rate` at revision {revision}: `signoff sim records/records.toml",
+        "upsets` at every corner.",
+        "",
+        "| Corner | Run | Offset difference (mV) | False UPSET | Frames with no word | False UPSET rate |",
+        "|---|---|---|---|---|---|",
+    ]
+    worst = None
+    for label, corner, sample, figures in runs(folder, "upsets"):
+        name = f"mismatch seed {sample}" if sample else "nominal"
+        if not complete(figures, ["offset_difference_mv", "frames", "false_upsets", "no_words"]):
+            lines.append(f"| {corner} | {name} | the run failed and printed no figures (see its command.log) | | | |")
+            continue
+        rate = figures["false_upsets"] / figures["frames"]
+        if worst is None or rate > worst[0]:
+            worst = (rate, corner, sample)
+        lines.append(f"| {corner} | {name} | {figures['offset_difference_mv']:+.3f} | {figures['false_upsets']:.0f} of "
+                     f"{figures['frames']:.0f} | {figures['no_words']:.0f} | {rate:.2e} |")
+    if worst is None:
+        raise ReportError("every upsets run failed")
+    rate, corner, sample = worst
+    lines += [
+        "",
+        f"The highest false UPSET rate is {rate:.2e} a frame, at {corner} "
+        f"({'nominal' if not sample else f'mismatch seed {sample}'}).",
+        "",
+        "This file is written by records/report.py from the run folders.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write a model record from its run folders.")
+    parser.add_argument("record", choices=["linearity", "upsets"])
+    parser.add_argument("folder")
+    parser.add_argument("--revision", required=True)
+    options = parser.parse_args(arguments)
+    try:
+        text = (linearity if options.record == "linearity" else upsets)(options.folder, options.revision)
+    except ReportError as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

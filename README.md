@@ -53,61 +53,23 @@ clocks after that.
 
 ## Results
 
-The figures below come from the CI run of revision a795f0c on 2026-12-22 (`.ci/run` on a clean
-clone, which runs `signoff run` on `signoff/obelisk.toml` and `signoff/cmp_pair.toml`). In every
-bench the comparator core cmp_pair is simulated as extracted from its layout (capacitance only),
-and every other block as its schematic with junction areas and estimated wire loads. No figure
-comes from the model, which is not built yet. Each figure is the worst over the corners listed,
-at the corner named. The five corners are tt, ss_cold, ss_hot, ff_hot and ff_low.
+`doc/datasheet.md` is the user guide of the macro. Its characteristics table gives every row's
+figure with its limit, corner, source and the CI run that made it, and its plots show the
+conversion timing, a caught strike, the transfer curve with DNL and INL, and the spectrum.
+`doc/linearity.md` and `doc/upsets.md` hold the model's ramp-histogram linearity and its false
+UPSET rate at every corner. Rows not yet met are listed in `signoff/pending` with their reason.
 
-| Row | Limit | Figure | Bench and corners |
-|---|---|---|---|
-| conversion_typ | at most 1 LSB | 0 LSB | conv6, tt |
-| conversion | at most 1 LSB | 0 LSB | conv6, all five |
-| strike_caught | 0 missed | 0 | strike, all five |
-| strike_code | at most 1 LSB | 0 LSB | strike, all five |
-| offset_difference | sigma at most 6 mV | 2.59 mV | offset, tt, 30 samples |
-| decision_time | at most 4 ns | 1.98 ns (ss_cold), 1.55 ns (ss_hot) | tdec, ss_cold and ss_hot |
-| wakeup | at most 2 us | 1.58 us | wake, all five |
-| power | at most 350 uW | 101.6 uW | conv6, tt |
-| sndr | at least 46 dB | not built | model |
-| model_agreement | at most 1 LSB | not built | agree |
-| logic_bench, reset_unknowns | 0 | not built | logic |
-| setup_slack, hold_slack, route_violations | 0 or more, 0 | not built | flow |
-| pd_current (stretch) | at most 5 uA | 2.88 uA | pdn, ff_hot |
-| strike_all_bits (stretch) | 0 missed | 0 | strike8, all five |
+`signoff/cmp_pair.toml` judges the drawn core alone: DRC in the PDK's KLayout deck and in Magic's
+full rules, LVS against `spice/cmp_pair.spice`, and the core's decision time on its extraction.
+Four planted faults are patches that `signoff run` applies to a copy of the project, and each
+must turn a passing row into a failing one.
 
-The project adds rows of its own, from the design review.
-
-| Row | Limit | Figure | Bench and corners |
-|---|---|---|---|
-| conversion_edges_outer | 0 wrong codes | 0 | edges_outer, all five |
-| conversion_edges_inner | 0 wrong codes | 0 | edges_inner, all five |
-| conversion_mismatch | at most 1 LSB in every sample | 1 LSB in four samples, 0 in one | conv6_mismatch, tt, 5 samples |
-| top_switch_leak | at most 20 nA | 1.59 nA (ff_low) | edges_outer, all five |
-| kick_shift | at most 0.1 LSB | 0.023 LSB (ff_hot and ff_low) | kick, all five |
-| track_tau | at most 8 ns | 1.61 ns (ss_cold) | track, all five |
-| track_tau_spread | at most 0.7 ns | 0.46 ns (ss_cold) | track, all five |
-| track_top_peak | at most 0.3 V above VDD | 0.40 V below VDD (ss_cold) | track, all five |
-| track_off_leak | at most 1 uA | 0.25 uA (ff_low) | track, all five |
-| strike_false_upset | 0 | 0 | strike, all five |
-| strike_regen | 0 missed | 0 | strike_regen, all five |
-
-`signoff/cmp_pair.toml` passes on the drawn core: zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match of 62 devices and 7 ports, 1308 um2, and the decision time of the
-core alone (core_decision_time, at most 4 ns) met at ss_cold. The planted layout fault
-(`tests/faults/uncrossed_inputs.patch`) turns its LVS from a match into a failure, and the planted
-input-switch fault (`tests/faults/regular_vt_input_switch.patch`) fails track_tau_spread.
-
-Note that conversion_mismatch is met at its limit, not with margin. The six conv6 inputs lie 0.33
-to 0.47 LSB from their transitions, and the untrimmed offset of the primary comparator (2.6 mV
-sigma for the pair's difference at the comparator, about 1.4 times that at the input because of the
-top-plate attenuation) moves a code by one LSB in four of the five samples. The edges and kick rows
-hold the nominal circuit to a quarter and a tenth of an LSB. The crossing corners (ss at 1.62 V and
--40 C with R and C low, ff at 1.98 V and 125 C with R and C high, sf and fs) are recorded in
-`doc/crossings.md`. The budget of VCM within 30 mV by the first sample holds at every crossing
-except the wake from VDD at ff_hot_highrc, where VCM is 54 mV high, and the first word is still
-right there. Rows not yet met or not yet built are listed in `signoff/pending` with their reason.
+| Patch | Fault | Row that fails |
+|---|---|---|
+| `tests/faults/uncrossed_inputs.patch` | comparator B's inputs drawn straight instead of crossed | LVS of cmp_pair |
+| `tests/faults/regular_vt_input_switch.patch` | input switch of regular-Vt devices | track_tau_spread |
+| `tests/faults/dummy_on_lsb.patch` | the array's dummy unit tied to the B0 line | sndr, through the weights that the model bench extracts |
+| `tests/faults/unflagged_opposite_disagreement.patch` | the opposite disagreement taken as not DA without UPSET | logic_bench |
 
 ## Comparator core layout
 
@@ -149,12 +111,18 @@ make sim         # six conversions at tt, with each code beside its ideal one
 make layout      # draws the comparator core into build/layout/cmp_pair.gds
 make layout-png  # draws doc/cmp_pair_layout.png from it
 make crossings   # each block's shortest bench at the crossing corners, outside CI, into doc/crossings.md
+make logic       # controller bench and reset test in Icarus
+make flow        # the controller through the stock OpenROAD flow, timed at the slow and fast corners
+make linearity   # model ramp histogram at tt, nominal and with mismatch, into doc/linearity.md
+make upset-rate  # model false UPSET and lost words at every corner, into doc/upsets.md
+make datasheet-runs plots   # the tt runs behind the datasheet's plots, then the plots
 make test        # builds the controller and the core, runs the project's tests, then signoff run on every configuration
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs the machine's ngspice 45, Verilator 5, Magic 8.3,
-the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project does not
-contain. `signoff` judges every row of `signoff/obelisk.toml` at the corners of the locked
+Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, the
+sky130A PDK under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for the plots), and the
+sign-off command `signoff`, which the project does not contain. `signoff` judges every row of `signoff/obelisk.toml` at the corners of the locked
 limits, and the drawn core's DRC, LVS and extraction in `signoff/cmp_pair.toml`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI prints, and nothing is signed off then.
 
@@ -166,7 +134,10 @@ that failed is listed in `signoff/pending`, which CI prints, and nothing is sign
 | `layout/` | the Magic script that draws cmp_pair, and the script that draws its picture |
 | `crossings/` | the configuration of the crossing corners and the script that writes `doc/crossings.md` |
 | `rtl/` | the SAR controller and its d_cosim wrapper |
-| `benches/` | ngspice testbenches and the word decoder that reads their output |
+| `model/` | the real-number SystemVerilog model of the macro, with the controller RTL inside |
+| `benches/` | ngspice testbenches, the word decoder that reads their output, and the model bench (`benches/model/`) |
+| `flow/` | the controller's OpenROAD flow script, configuration, constraints and report parser |
+| `records/` | the configuration and report script of the model records outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | tests of the decoder and the planted faults |
-| `doc/` | design review, design failures, crossing runs, bench CPU times and the core's layout picture |
+| `tests/` | the controller bench and reset test, unit tests of the scripts, their cases, and the planted faults |
+| `doc/` | datasheet and its plots (`doc/plots.py`), design review, design failures, model records, crossing runs, bench CPU times and the core's layout picture |

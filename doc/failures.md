@@ -196,3 +196,41 @@ order, and the input switches close 0.49 ns later than before, 2.72 ns after TRA
 drivers, added after it with 0.25 um PMOS for the same reason, leave the figure at 2.87 uA (run
 /tmp/pdn/pdn_lines). The remaining 2.9 uA is in the comparator pair, whose clock buffers, output
 buffers and SR latches leave 0.15 um PMOS off in power-down.
+
+## Model bench
+
+**The first delay decision came from the operating point.** The bench's clock started low, so
+comparator A evaluated from the DC solution at time zero and held DA high through a -100 mV
+input. The next decision, which had to rise, then did not move and the run failed. The clock now
+starts high, so the first evaluation begins from reset.
+
+**Decisions at 0.1 mV fell on the wrong side.** The trip points come from a search that ends at
+62.5 uV, so 0.1 mV either side of one is not a reliable overdrive. The delay curve now uses 100,
+10, 2 and 0.5 mV, and each overdrive's decisions above and below the trip point are averaged, so
+that an error in the trip point cancels to first order.
+
+**With mismatch, the trip points did not fit the comparator of the delay run.** A mismatch sample
+draws its values in the order that the devices are read, and the delay deck held more instances
+ahead of the comparator than the offset deck, so the same seed gave different comparators and a
+0.5 mV decision fell on the wrong side. The comparator and its two array loads now come first in
+every deck of the bench, in the order of the offset bench.
+
+**The transistor run of the agree bench had no controller.** The bench writes its own decks, and
+the `$ROOT` of the d_cosim path sat in an included file that it did not rewrite. ngspice reported
+that it could not load the library and still exited with 0, and the run gave no frames. Included
+files are now written out in the deck with `$ROOT` filled in, and the bench fails on a library
+that does not load.
+
+**VCM was read after the tracking steps had moved it.** The tracking staircase moves both inputs
+in the same sense, which couples into VCM through the top switches, and the ratio read at the end
+of the run was 0.70 in place of 0.625. It is now read before the first step.
+
+**The first model-moving fault did not fail its row.** An MSB of 127 units in place of 128 took
+SNDR from 49.5 dB only to 47.3 dB at tt, against the 46 dB limit. The planted fault is the dummy
+unit tied to the B0 line, which gives 43.5 dB.
+
+## Controller flow
+
+**An empty route DRC report does not prove a clean route.** The router leaves the report empty
+when it finds nothing, and also when it did not run. The flow takes the count from the last
+violation count of the route log and requires the report to list the same number.

@@ -1,0 +1,145 @@
+# Obelisk-Twin datasheet
+
+Obelisk-Twin is an 8-bit, 2 MS/s differential SAR ADC hard macro for SKY130, made for the
+housekeeping channels of a radiation-tolerant processor. It samples a 2.4 Vpp differential input
+on the bottom plates of two binary MIM arrays against a 1.2 V reference, with a 32 MHz bit clock.
+Two StrongARM comparators read the same top plates with crossed inputs. A single-event transient
+in either of them makes their decisions differ, and the controller decides that bit again in a
+spare cycle, so that a caught strike gives a correct word with UPSET set.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, -40 C to 125 C |
+| VREF | input | 1.2 V reference, the high rail of the DAC drivers |
+| VINP, VINN | input | differential input, vd = VINP - VINN from -1.2 V to +1.2 V, common mode VDD/2 |
+| CLK | input | 32 MHz bit clock, 50 % duty |
+| START | input | sampled on the rising CLK edge and kept until a frame can begin; held high, the ADC converts every 16 clocks |
+| PD | input | power-down, active high, asynchronous; also the controller's reset |
+| CODE[7:0] | output | last valid word |
+| VALID | output | high for one CLK cycle after every frame that yields a word, whether or not the code repeats |
+| UPSET | output | set with a word in which a strike was caught, or with a frame that gave no word |
+
+One LSB is 2 VREF / 256 = 9.375 mV, and the ideal code is clamp(floor(vd / LSB) + 128, 0, 255),
+so the 127 to 128 transition lies at vd = 0.
+
+## Conversion timing
+
+A frame is 16 CLK cycles, and the controller changes its outputs after the rising edge. The
+comparators evaluate while CLK is low, and their SR latches hold the decision through the next
+rising edge, where the controller reads DA and DB. DA is high when the DAC is above the input, so
+the trial bit is not DA.
+
+| Cycle | Action |
+|---|---|
+| 0 rising edge | tracking starts: drivers off, then top-plate switches closed, then input switches closed; DAC word 1000 0000 |
+| 0, 1 | tracking |
+| 2 rising edge | sample: top-plate switches open first, input switches about 1 ns later, then drivers on |
+| 2 to 15 | one decision per cycle: eight bits and up to six re-decisions |
+| next 0 rising edge | CODE, VALID and UPSET are updated for this frame |
+
+The input must settle within the two tracking cycles (62.5 ns). The switches' time constant is
+under 2 ns at every corner, so you can drive VINP and VINN from any source whose own settling to
+a quarter LSB fits in that window with the arrays' 2.4 pF on each pin.
+
+![Conversion timing](timing.png)
+
+The diagram is one frame of a transistor run at tt with vd = 20 mV. DA and DB agree in every
+decision, the MSB trial (DAC7) stays set, and the word 130 appears with VALID at the
+first rising edge of the next frame. DAC6 is the second trial, cleared one cycle later because
+DA was high.
+
+## Wake-up and power-down
+
+PD high resets the controller at once (CODE = 0, VALID = 0, UPSET = 0, no pending START), stops
+the clock at the CLK input, turns off the common-mode divider, opens every switch and holds the
+comparators in reset. Keep CLK running or stopped as you like while PD is high.
+
+When you release PD, it is synchronised in two cycles, and the arrays then track for 32 cycles
+while the top-plate common mode settles. The first sample is taken at the 37th rising CLK edge
+after release and the first VALID at the 51st, which is 1.58 us after release when PD falls
+12.5 ns before an edge, as in the wake bench. A START that arrives during wake-up is kept.
+Release PD while CLK is low, because CLK is gated by PD and a release in the high phase makes a
+rising edge at once.
+
+## Upset flag
+
+On a disagreement (DA differs from DB) the DAC is left as it is and the bit is decided again in
+the next cycle.
+
+| First decision | Re-decision | Result |
+|---|---|---|
+| disagree | agree | their bit is taken and UPSET is set for the frame (a strike was caught) |
+| disagree | the same disagreement | not DA is taken and UPSET is not set by it, because the residue lies within the comparators' offset difference |
+| disagree | the opposite disagreement | UPSET is set and the bit is decided once more (agree: their bit; disagree: not DA) |
+| any disagreement with no cycle left for its re-decision | | the frame ends with VALID low, UPSET high and CODE unchanged |
+
+Eight bits and six re-decisions fill the 14 decision cycles exactly. Treat a frame with UPSET
+high and VALID high as a correct word in which a strike was caught, and a frame with UPSET high
+and VALID low as a lost sample.
+
+![A caught strike](strike.png)
+
+The waveform is a transistor run at tt with a 100 fC strike into DIPA, the drain of comparator
+A's input device, as its clock rises in the MSB decision. DA stays high while DB falls, so the
+two disagree, and in the next cycle both decide low. The frame gives the unstruck word with
+UPSET high.
+
+Noise can also set UPSET with no strike, when a residue lies between the two comparators' trip
+points and noise makes the re-decision agree. `doc/upsets.md` gives the rate from the model at
+every corner.
+
+## Characteristics
+
+CHARACTERISTICS
+
+## Linearity and spectrum
+
+The transfer curve, DNL and INL below come from the real-number model at tt, by the ramp-histogram
+method. `doc/linearity.md` gives the figures with mismatch.
+
+![Transfer curve, DNL and INL](transfer.png)
+
+![Spectrum at -0.5 dBFS](spectrum.png)
+
+The model's comparator noise is an estimate from .noise of the comparator held in its integration
+phase, weighted by the integration window, because ngspice's devices make no noise in a transient
+run. At tt it is about 0.25 mV rms at the top plates, well under the quantisation noise, so the
+SNDR is close to that of an ideal 8-bit converter.
+
+## Real-number model
+
+`model/obelisk_adc_model.sv` has the macro's pins, with VINP, VINN, VREF and VDD as `real`
+inputs, and contains the controller RTL itself, so a chip-level testbench runs the real frame,
+re-decision and wake-up logic. Two more inputs, STRIKE_A and STRIKE_B, invert one comparator's
+decision in the cycles in which they are high.
+
+The model reads its parameters from a file of `name value` lines, named by the module parameter
+PARAMETERS or by the plusarg `+obelisk_params=FILE`, and its noise seed from SEED or
+`+obelisk_seed=N`. It stops with an error on an unknown name or a missing one. The model bench
+(`python3 benches/model/bench.py sndr`, run by `signoff run` at every corner) writes the file
+`obelisk_model.params` into its run folder. Use the file of the corner you simulate.
+
+| Parameter | Meaning | From |
+|---|---|---|
+| weight_p0 .. weight_p7, weight_p8 | top-plate volts per bottom-plate volt of each bit and of the dummy (8), P array | each bottom plate stepped in turn, array netlist |
+| weight_n0 .. weight_n8 | the same for the N array | |
+| capacitance_p, capacitance_n | top-plate capacitance, for kT/C | charge of a 1 V top-plate step |
+| track_v*i*, track_tau_p*i*, track_tau_n*i* | tracking time constant (ns) against input level | 60 mV steps through the input switches and drivers at six levels |
+| trip_a, trip_b | top-plate difference at which each comparator flips (V) | offset search of benches/offset.sp |
+| t0_a, tau_a, v0_a (and _b) | decision delay t0 + tau ln(v0 / overdrive) below v0, from the falling CLK pin (ns, ns, V) | decisions at 100, 10, 2 and 0.5 mV |
+| noise_a, noise_b | input-referred noise at the top plates (V rms), an estimate | .noise in the integration phase |
+| vcm_ratio, temperature_k | VCM / VDD, and the temperature for kT/C | divider, corner |
+
+A decision that has not resolved by the rising edge leaves the SR latch holding the previous
+bit, as in the transistor circuit.
+
+## Controller implementation
+
+The controller (`rtl/sar_controller.sv`) goes through the PDK's standard OpenROAD flow on the
+sky130hd cells with `flow/run.sh`, which is the `flow` bench. The flow repairs at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and the routed block is timed
+at each corner alone with a 5 % derate. DA and DB are constrained to arrive 4 ns after the
+falling CLK edge, the decision-time limit, and the DAC word, TRACK and CMP_EN to leave within
+3 ns of the rising edge, so that the drivers settle in the 12 ns left of the high half-cycle.
