@@ -218,3 +218,39 @@ corners of its own runs there too.
        and DB differ at the end of that cycle.
      - The decoder's tests (a second strike on a favoured bit counts as missed); ``strike8`` at
        every corner.
+
+Fourth round
+------------
+
+The fourth round was held on the real-number model once its parameters came from the block
+runs at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - medium
+     - With the comparators' noise estimated from .noise (about 0.25 mV rms at the top plates),
+       a residue within a fraction of a millivolt of either trip point makes the two comparators
+       disagree by noise alone, and a re-decision that then agrees sets UPSET with no strike.
+       Over a slow ramp this happens in about 3 to 5 % of frames at every corner, with or
+       without offset mismatch, and the word is still right.
+     - None in the circuit: the controller can not tell a noise disagreement from a caught strike
+       by their outcome. The datasheet gives the rate and says that UPSET with VALID high
+       marks a correct word.
+     - ``make upset-rate`` (``doc/upsets.md``), nominal and four mismatch samples at every
+       corner.
+   * - R4-2
+     - medium
+     - With mismatch, the trip points from the offset deck did not fit the comparator of the
+       model bench's delay run, because each deck drew its mismatch in its own device order.
+     - The comparator and its two array loads come first in every deck of the model bench, in
+       the order of ``benches/offset.sp``.
+     - ``make linearity`` and ``make upset-rate`` with four mismatch samples, whose delay runs
+       decide on the right side of 0.5 mV from each trip point.

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_low"]
 
 
 class ReportError(Exception):
@@ -27,7 +28,11 @@ def runs(folder, bench):
         found.append((log.parent.parent.parent.parent.name, corner, int(sample) if sample else 0, figures))
     if not found:
         raise ReportError(f"no runs of {bench} under {folder}")
-    return sorted(found, key=lambda run: (run[1], run[2]))
+    def order(run):
+        corner = CORNER_ORDER.index(run[1]) if run[1] in CORNER_ORDER else len(CORNER_ORDER)
+        return (corner, run[1], run[2])
+
+    return sorted(found, key=order)
 
 
 def complete(figures, names):
@@ -88,7 +93,7 @@ def upsets(folder, revision):
         f"The runs are those of `make upset-rate` at revision {revision}: `signoff sim records/records.toml",
         "upsets` at every corner.",
         "",
-        "| Corner | Run | Offset difference (mV) | False UPSET | Frames with no word | False UPSET rate |",
+        "| Corner | Run | Offset difference A - B (mV) | False UPSET | Frames with no word | False UPSET rate |",
         "|---|---|---|---|---|---|",
     ]
     worst = None
@@ -101,13 +106,13 @@ def upsets(folder, revision):
         if worst is None or rate > worst[0]:
             worst = (rate, corner, sample)
         lines.append(f"| {corner} | {name} | {figures['offset_difference_mv']:+.3f} | {figures['false_upsets']:.0f} of "
-                     f"{figures['frames']:.0f} | {figures['no_words']:.0f} | {rate:.2e} |")
+                     f"{figures['frames']:.0f} | {figures['no_words']:.0f} | {100 * rate:.1f} % |")
     if worst is None:
         raise ReportError("every upsets run failed")
     rate, corner, sample = worst
     lines += [
         "",
-        f"The highest false UPSET rate is {rate:.2e} a frame, at {corner} "
+        f"The highest false UPSET rate is {100 * rate:.1f} % of frames, at {corner} "
         f"({'nominal' if not sample else f'mismatch seed {sample}'}).",
         "",
         "This file is written by records/report.py from the run folders.",

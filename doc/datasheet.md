@@ -86,9 +86,13 @@ A's input device, as its clock rises in the MSB decision. DA stays high while DB
 two disagree, and in the next cycle both decide low. The frame gives the unstruck word with
 UPSET high.
 
-Noise can also set UPSET with no strike, when a residue lies between the two comparators' trip
-points and noise makes the re-decision agree. `doc/upsets.md` gives the rate from the model at
-every corner.
+Noise can also set UPSET with no strike, when a residue lies within a fraction of a millivolt of
+a comparator's trip point, so that noise alone makes the two disagree, and the re-decision then
+agrees. Over a slow full-scale ramp the model gives a false UPSET in 3.7 % of frames at tt, from
+2.9 % at ss_cold to 6.1 % at ff_hot with mismatch, and no frame without a word
+(`doc/upsets.md`, from `make upset-rate` at revision a479e0c). The word of such a frame is right,
+so count strikes from UPSET only against this background, and take VALID low as the only sign of
+a lost sample.
 
 ## Characteristics
 
@@ -97,7 +101,10 @@ CHARACTERISTICS
 ## Linearity and spectrum
 
 The transfer curve, DNL and INL below come from the real-number model at tt, by the ramp-histogram
-method. `doc/linearity.md` gives the figures with mismatch.
+method with about 78 hits a code. Over the nominal run and four mismatch samples, DNL lies
+between -0.069 and +0.058 LSB and INL within 0.087 LSB, with no missing code (`doc/linearity.md`,
+from `make linearity` at revision a479e0c). At this count one hit is 0.013 LSB of DNL, so the
+figures are near the method's own resolution.
 
 ![Transfer curve, DNL and INL](transfer.png)
 
