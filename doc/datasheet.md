@@ -45,7 +45,8 @@ a quarter LSB fits in that window with the arrays' 2.4 pF on each pin.
 
 ![Conversion timing](timing.png)
 
-The diagram is one frame of a transistor run at tt with vd = 20 mV. DA and DB agree in every
+The diagram is one frame of a transistor run at tt with vd = 20 mV (`benches/waveforms.sp`, run by
+`make datasheet-runs` at revision a479e0c). DA and DB agree in every
 decision, the MSB trial (DAC7) stays set, and the word 130 appears with VALID at the
 first rising edge of the next frame. DAC6 is the second trial, cleared one cycle later because
 DA was high.
@@ -54,7 +55,7 @@ DA was high.
 
 PD high resets the controller at once (CODE = 0, VALID = 0, UPSET = 0, no pending START), stops
 the clock at the CLK input, turns off the common-mode divider, opens every switch and holds the
-comparators in reset. Keep CLK running or stopped as you like while PD is high.
+comparators in reset. CLK may keep running while PD is high, as it does in the pd_current bench.
 
 When you release PD, it is synchronised in two cycles, and the arrays then track for 32 cycles
 while the top-plate common mode settles. The first sample is taken at the 37th rising CLK edge
@@ -81,7 +82,7 @@ and VALID low as a lost sample.
 
 ![A caught strike](strike.png)
 
-The waveform is a transistor run at tt with a 100 fC strike into DIPA, the drain of comparator
+The waveform is the second frame of the same run, with a 100 fC strike into DIPA, the drain of comparator
 A's input device, as its clock rises in the MSB decision. DA stays high while DB falls, so the
 two disagree, and in the next cycle both decide low. The frame gives the unstruck word with
 UPSET high.
@@ -96,30 +97,96 @@ a lost sample.
 
 ## Characteristics
 
-CHARACTERISTICS
+Every figure below comes from the CI run of revision 3e3e283 on 2026-12-22 (`.ci/run` on a clean
+clone, which runs `signoff run` on `signoff/obelisk.toml` and `signoff/cmp_pair.toml`). Each is
+the worst over the corners that its row names, at the corner given. The five corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and ff_low (1.62 V,
+125 C), all with VREF = 1.2 V. In the transistor benches the comparator core is its extraction from
+the drawn layout (capacitance only) and every other block its schematic with junction areas and
+estimated wire loads; this source is written "extracted core" below. The model rows take every
+parameter from block runs of the same kind at the same corner.
+
+| Row | Limit | Figure | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| conversion_typ | at most 1 LSB | 0 LSB | tt | extracted core | conv6 |
+| conversion | at most 1 LSB | 0 LSB | all five | extracted core | conv6 |
+| strike_caught | 0 missed | 0 | all five | extracted core | strike |
+| strike_code | at most 1 LSB | 0 LSB | all five | extracted core | strike |
+| offset_difference | sigma at most 6 mV | 2.59 mV | tt, 30 samples | extracted core | offset |
+| decision_time | at most 4 ns | 1.98 ns | ss_cold (1.55 ns at ss_hot) | extracted core | tdec |
+| wakeup | at most 2 us | 1.575 us | all five | extracted core | wake |
+| power | at most 350 uW | 101.6 uW | tt | extracted core | conv6 |
+| sndr | at least 46 dB | 49.40 dB (ENOB 7.91) | ss_cold (49.48 dB at tt) | model | model |
+| model_agreement | at most 1 LSB | 0 LSB | all five | model and extracted core | agree |
+| logic_bench | 0 failed checks | 0 | once | controller RTL in Icarus | logic |
+| reset_unknowns | 0 | 0 of 14 outputs | once | controller RTL in Icarus | logic |
+| setup_slack | at least 0 ns | 1.151 ns | slow Liberty, 5 % derate | routed controller | flow |
+| hold_slack | at least 0 ns | 0.159 ns | fast Liberty, 5 % derate | routed controller | flow |
+| route_violations | 0 | 0 | once | routed controller | flow |
+| pd_current (stretch) | at most 5 uA | 2.88 uA | ff_hot | extracted core | pdn |
+| strike_all_bits (stretch) | 0 missed | 0 | all five | extracted core | strike8 |
+| track_tau | at most 8 ns | 1.61 ns | ss_cold | extracted core | track |
+| track_tau_spread | at most 0.7 ns | 0.46 ns | ss_cold | extracted core | track |
+| track_top_peak | at most 0.3 V above VDD | 0.40 V below VDD | ss_cold | extracted core | track |
+| track_off_leak | at most 1 uA | 0.25 uA | ff_low | extracted core | track |
+| conversion_edges_outer | 0 wrong codes | 0 | all five | extracted core | edges_outer |
+| conversion_edges_inner | 0 wrong codes | 0 | all five | extracted core | edges_inner |
+| conversion_mismatch | at most 1 LSB | 1 LSB in four samples, 0 in one | tt, 5 samples | extracted core | conv6_mismatch |
+| top_switch_leak | at most 20 nA | 1.59 nA | ff_low | extracted core | edges_outer |
+| kick_shift | at most 0.1 LSB | 0.023 LSB | ff_hot and ff_low | extracted core | kick |
+| strike_false_upset | 0 | 0 | all five | extracted core | strike |
+| strike_regen | 0 missed | 0 | all five | extracted core | strike_regen |
+| core_decision_time | at most 4 ns | 1.98 ns | ss_cold | extracted core alone | cmp_pair.toml |
+
+The drawn core passes DRC in the PDK's KLayout deck and in Magic's full rules, its LVS matches 62
+devices and 7 ports, and it covers 1308 um2 (35.3 x 36.8 um).
+
+Note that conversion_mismatch is met at its limit. Its figure is a whole number of codes, and the
+six inputs lie 0.33 to 0.47 LSB from their transitions, so the untrimmed offset (2.59 mV sigma for
+the pair's difference, about 0.27 LSB sigma at the input for each comparator) moves a code by one
+in most samples. The offset, not the code, is where the margin shows: the edge rows hold the
+nominal circuit within a quarter of an LSB and kick_shift within a tenth. If your application
+needs a smaller offset error, calibrate it out at the chip level.
+
+The planted fault that ties the array's dummy unit to the B0 line takes the SNDR to 43.5 dB at
+every corner, through the weights that the model bench extracts.
 
 ## Linearity and spectrum
 
-The transfer curve, DNL and INL below come from the real-number model at tt, by the ramp-histogram
-method with about 78 hits a code. Over the nominal run and four mismatch samples, DNL lies
-between -0.069 and +0.058 LSB and INL within 0.087 LSB, with no missing code (`doc/linearity.md`,
-from `make linearity` at revision a479e0c). At this count one hit is 0.013 LSB of DNL, so the
+The transfer curve, DNL and INL below come from the real-number model at tt (the nominal run of
+`make linearity` at revision a479e0c), by the ramp-histogram method with about 78 hits a code.
+Over the nominal run and four mismatch samples, DNL lies between -0.069 and +0.058 LSB and INL
+within 0.087 LSB, with no missing code (`doc/linearity.md`). At this count one hit is 0.013 LSB of DNL, so the
 figures are near the method's own resolution.
 
 ![Transfer curve, DNL and INL](transfer.png)
 
 ![Spectrum at -0.5 dBFS](spectrum.png)
 
+The spectrum is that of the model bench at tt from `make datasheet-runs` at revision a479e0c,
+whose SNDR of 49.48 dB is also the CI run's figure at tt. The timing, strike, transfer and
+spectrum plots are drawn by `make plots` (`doc/plots.py`) from the run folders named with each.
+
 The model's comparator noise is an estimate from .noise of the comparator held in its integration
 phase, weighted by the integration window, because ngspice's devices make no noise in a transient
-run. At tt it is about 0.25 mV rms at the top plates, well under the quantisation noise, so the
-SNDR is close to that of an ideal 8-bit converter.
+run. It is 0.20 to 0.33 mV rms at the top plates over the corners, well under the quantisation
+noise, so the SNDR is close to that of an ideal 8-bit converter.
+
+## Comparator core layout
+
+![cmp_pair layout](cmp_pair_layout.png)
+
+The comparator pair is the drawn part of the macro, 35.3 x 36.8 um. Comparator B is the mirror
+image of A about the centre line, where TOPP and TOPN cross, and each comparator sits in its own
+guard rings with its strike-sensitive nodes at least 10 um from the other's, so that one ion track
+can not upset both. The picture was drawn by `make layout-png` (layout/plot_layout.py) from the
+GDS of `layout/cmp_pair.tcl` at revision 778136b, and the script has not changed since.
 
 ## Real-number model
 
-`model/obelisk_adc_model.sv` has the macro's pins, with VINP, VINN, VREF and VDD as `real`
+`model/obelisk_adc_model.sv` has the macro's pins, with vinp, vinn, vref and vdd as `real`
 inputs, and contains the controller RTL itself, so a chip-level testbench runs the real frame,
-re-decision and wake-up logic. Two more inputs, STRIKE_A and STRIKE_B, invert one comparator's
+re-decision and wake-up logic. Two more inputs, strike_a and strike_b, invert one comparator's
 decision in the cycles in which they are high.
 
 The model reads its parameters from a file of `name value` lines, named by the module parameter
