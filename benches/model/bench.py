@@ -3,14 +3,11 @@
 
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -21,13 +18,11 @@ import measure  # noqa: E402
 import words  # noqa: E402
 
 MODEL_SOURCES = [HERE / "model_tb.sv", ROOT / "model/obelisk_adc_model.sv", ROOT / "rtl/sar_controller.sv"]
-FULL_SCALE = 1.2
 SINE_FRAMES, SINE_CYCLES, SINE_LEVEL_DBFS = 2048, 1021, -0.5
 RAMP_FRAMES, RAMP_SPAN = 20480, 1.02        # about 78 hits a code
 SLOW_RAMP_FRAMES, SLOW_RAMP_SPAN = 8192, 1.0
 NGSPICE_LIMIT_S = 900
 MODEL_LIMIT_S = 900
-NO_WORD_LSB = 255
 
 
 class BenchError(Exception):
@@ -126,7 +121,9 @@ def block_parameters(corner):
     delays = measure.decisions(table, corner.vdd)
     for side in "ab":
         fit = measure.fit_delay(delays, side)
-        params.update({name: value * 1e9 if name[:2] in ("t0", "ta") else value for name, value in fit.items()})
+        for name in (f"t0_{side}", f"tau_{side}"):
+            fit[name] *= 1e9
+        params.update(fit)
     params.update({name: value * 1e9 if name.startswith("track_tau") else value
                    for name, value in measure.tracking(table, track_levels(corner)).items()})
 
@@ -160,7 +157,7 @@ def write_parameters(corner, params, name="obelisk_model.params"):
     return path
 
 
-def run_model(corner, params_path, stimulus, out_name, **plusargs):
+def run_model(corner, params_path, stimulus, out_name, frames, **plusargs):
     """Run the model testbench in Icarus and return its frames (index, vd, code, valid, upset)."""
     binary = corner.folder / "model_tb.vvp"
     if not binary.exists():
@@ -170,7 +167,7 @@ def run_model(corner, params_path, stimulus, out_name, **plusargs):
         if compiled.returncode != 0:
             raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
     arguments = [f"+obelisk_params={params_path}", f"+obelisk_seed={corner.seed}", f"+stimulus={stimulus}",
-                 f"+out={out_name}", f"+vdd={corner.vdd}", f"+vref={corner.vref}"]
+                 f"+out={out_name}", f"+vdd={corner.vdd}", f"+vref={corner.vref}", f"+frames={frames}"]
     arguments += [f"+{key}={value}" for key, value in plusargs.items()]
     print(f"model: {stimulus} in Icarus", flush=True)
     try:
@@ -181,7 +178,10 @@ def run_model(corner, params_path, stimulus, out_name, **plusargs):
     (corner.folder / f"{Path(out_name).stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"the model failed on {stimulus}: {(result.stdout + result.stderr).strip()[-300:]}")
-    return read_frames(corner.folder / out_name)
+    found = read_frames(corner.folder / out_name)
+    if len(found) != frames:
+        raise BenchError(f"the model gave {len(found)} of {frames} frames on {stimulus}")
+    return found
 
 
 def read_frames(path):
@@ -202,14 +202,12 @@ def read_frames(path):
 
 
 def ideal_code(vd, vref):
-    return min(max(math.floor(vd / (2 * vref / 256) + 1e-9) + 128, 0), 255)
+    return words.Frame(sample=0.0, vd=vd, lsb=2 * vref / 256).ideal
 
 
 def sndr(corner, params_path):
-    frames = run_model(corner, params_path, "sine", "sine.txt", frames=SINE_FRAMES, cycles=SINE_CYCLES,
+    frames = run_model(corner, params_path, "sine", "sine.txt", SINE_FRAMES, cycles=SINE_CYCLES,
                        level_dbfs=SINE_LEVEL_DBFS)
-    if len(frames) != SINE_FRAMES:
-        raise BenchError(f"the model gave {len(frames)} of {SINE_FRAMES} frames")
     figures = measure.spectrum([frame[2] for frame in frames], SINE_CYCLES)
     figures["no_words"] = sum(1 for frame in frames if not frame[3])
     return figures
@@ -224,14 +222,12 @@ def transistor_conv6(corner):
 
 
 def agreement(corner, params_path, seen):
-    frames = run_model(corner, params_path, "conv6", "conv6_model.txt")
-    if len(frames) != len(seen):
-        raise BenchError(f"the model gave {len(frames)} frames and the transistors {len(seen)}")
+    frames = run_model(corner, params_path, "conv6", "conv6_model.txt", len(seen))
     worst = 0
     for frame, circuit in zip(frames, seen):
         model_word = frame[2] if frame[3] else None
         if model_word is None or circuit.word is None:
-            error = NO_WORD_LSB if model_word != circuit.word else 0
+            error = words.NO_WORD_LSB if model_word != circuit.word else 0
         else:
             error = abs(model_word - circuit.word)
         circuit_word = "none" if circuit.word is None else circuit.word
@@ -243,9 +239,7 @@ def agreement(corner, params_path, seen):
 
 def linearity(corner, params_path):
     """DNL and INL from the code histogram of a ramp a little wider than full scale."""
-    frames = run_model(corner, params_path, "ramp", "ramp.txt", frames=RAMP_FRAMES, span=RAMP_SPAN)
-    if len(frames) != RAMP_FRAMES:
-        raise BenchError(f"the model gave {len(frames)} of {RAMP_FRAMES} frames")
+    frames = run_model(corner, params_path, "ramp", "ramp.txt", RAMP_FRAMES, span=RAMP_SPAN)
     found = measure.histogram_linearity([frame[2] for frame in frames if frame[3]])
     with open(corner.folder / "linearity.txt", "w") as handle:
         handle.write("code hits dnl_lsb inl_lsb\n")
@@ -258,9 +252,7 @@ def linearity(corner, params_path):
 
 def upsets(corner, params, params_path):
     """False UPSET and frames without a word over a slow full-scale ramp, with no strike."""
-    frames = run_model(corner, params_path, "ramp", "slow_ramp.txt", frames=SLOW_RAMP_FRAMES, span=SLOW_RAMP_SPAN)
-    if len(frames) != SLOW_RAMP_FRAMES:
-        raise BenchError(f"the model gave {len(frames)} of {SLOW_RAMP_FRAMES} frames")
+    frames = run_model(corner, params_path, "ramp", "slow_ramp.txt", SLOW_RAMP_FRAMES, span=SLOW_RAMP_SPAN)
     false_upsets = sum(1 for frame in frames if frame[3] and frame[4])
     no_words = sum(1 for frame in frames if not frame[3])
     return {"offset_difference_mv": (params["trip_a"] - params["trip_b"]) * 1e3, "frames": len(frames),

@@ -33,8 +33,6 @@ TRACK_WINDOW = 19e-9
 TRACK_LEVELS = 6
 VCM_WINDOW = (5e-9, 25e-9)                # before the tracking staircase moves VCM
 
-BOLTZMANN = 1.380649e-23
-
 
 class MeasureError(Exception):
     """A waveform or a table does not give the value that was asked for."""
