@@ -44,7 +44,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/cmp_pair_layout.png
 
 # six conversions at tt, codes beside the ideal ones
-sim: build
+sim: build layout
 	signoff sim signoff/obelisk.toml conv6 --corner tt --out build/sim
 	@grep -h "^frame" build/sim/spec/conv6/tt/post.log
 

@@ -19,10 +19,10 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
 # Timing corners
-# The slow and fast views are those of signoff's sky130hd corners, which bracket the macro's
-# 1.62 V to 1.98 V and -40 C to 125 C range.
+# The flow repairs at the slowest and fastest views of the macro's 1.62 V to 1.98 V range. At
+# 1.60 V the cells are slower at -40 C than at 100 C. run.sh then times both temperature ends.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.2

@@ -28,6 +28,10 @@ def number(word, what):
     return value
 
 
+ANALOG_OUTPUTS = ["track", "cmp_en"] + [f"dac[{bit}]" for bit in range(8)] + [f"dac_n[{bit}]" for bit in range(8)]
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
 def corner_slacks(text):
     """Corner name, worst setup slack and worst hold slack of one timing log."""
     corner = only_match(r"^timing: corner (\S+)\s*$", text, "corner line")
@@ -40,6 +44,57 @@ def corner_slacks(text):
     setup = only_match(r"^worst slack max (\S+)\s*$", text, "setup slack")
     hold = only_match(r"^worst slack min (\S+)\s*$", text, "hold slack")
     return corner, number(setup, f"{corner} setup slack"), number(hold, f"{corner} hold slack")
+
+
+def section(text, first, last, what):
+    """The lines between two markers of the timing script."""
+    found = re.search(rf"^timing: {first}\s*$(.*?)^timing: {last}\s*$", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ReportError(f"the timing log has no {what}")
+    return found[1]
+
+
+def worst_path(text, first, last, slack, what):
+    """Start and end point of the path with the least slack in one section, which must give that slack."""
+    paths = re.findall(r"^Startpoint: (\S+).*?^Endpoint: (\S+).*?^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)",
+                       section(text, first, last, what), re.MULTILINE | re.DOTALL)
+    if not paths:
+        raise ReportError(f"the {what} holds no path")
+    start, end, least = min(((start, end, number(value, f"{what} slack")) for start, end, value in paths),
+                            key=lambda path: path[2])
+    if abs(least - slack) > 5e-4:
+        raise ReportError(f"the {what} ends in {least:.3f} ns, not the worst slack {slack:.3f} ns")
+    return start, end
+
+
+def analog_delays(text):
+    """Arrival of each analog output, from the clock port, in ns."""
+    rows = re.findall(r"^(\S+) \(output\)\s+(\S+)\s+(\S+)\s+(\S+)", section(text, "analog outputs", "end",
+                      "analog output report"), re.MULTILINE)
+    delays = {name: number(arrival, f"{name} arrival") for name, _, arrival, _ in rows}
+    missing = [name for name in ANALOG_OUTPUTS if name not in delays]
+    if missing or len(rows) != len(ANALOG_OUTPUTS):
+        raise ReportError(f"the analog output report lists {len(rows)} outputs, missing {missing}")
+    return delays
+
+
+def spice_number(word, what):
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)s?", word.lower())
+    if not found:
+        raise ReportError(f"{what} is not a SPICE number: {word!r}")
+    return number(found[1], what) * SPICE_SCALE[found[2]]
+
+
+def deck_delay(text):
+    """The controller's output delay in the top level's d_cosim model, in ns."""
+    model = only_match(r"^\.model\s+obelisk_controller\s+d_cosim\((.*)\)\s*$", text, "controller model")
+    delay = only_match(r"\bdelay\s*=\s*(\S+?)(?=[\s)]|$)", model, "controller delay")
+    return spice_number(delay, "controller delay") * 1e9
+
+
+def output_budget(text):
+    """The SDC's budget from the clock edge to the analog outputs, in ns."""
+    return number(only_match(r"^set analog_budget (\S+)\s*$", text, "analog budget"), "analog budget")
 
 
 def route_violations(log_text, report_text):
@@ -75,28 +130,49 @@ def read(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the controller flow's figures.")
     parser.add_argument("--timing", nargs="+", required=True, help="one timing log for each corner")
+    parser.add_argument("--delay-corner", required=True, help="the corner whose output delays the benches use")
+    parser.add_argument("--sdc", required=True)
+    parser.add_argument("--deck", required=True, help="the top level with the controller's d_cosim model")
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--drc-report", required=True)
     parser.add_argument("--antennas", required=True)
     args = parser.parse_args(argv)
 
     try:
-        setups, holds = [], []
+        setups, holds, delays = [], [], None
         for path in args.timing:
-            corner, setup, hold = corner_slacks(read(path))
-            print(f"flow: {corner} corner, setup slack {setup:.3f} ns, hold slack {hold:.3f} ns")
+            text = read(path)
+            corner, setup, hold = corner_slacks(text)
+            setup_path = worst_path(text, "setup path", "hold path", setup, f"{corner} setup report")
+            hold_path = worst_path(text, "hold path", "analog outputs", hold, f"{corner} hold report")
+            print(f"flow: {corner}, setup slack {setup:.3f} ns from {setup_path[0]} to {setup_path[1]}")
+            print(f"flow: {corner}, hold slack {hold:.3f} ns from {hold_path[0]} to {hold_path[1]}")
             setups.append(setup)
             holds.append(hold)
+            if corner == args.delay_corner:
+                delays = analog_delays(text)
+        if delays is None:
+            raise ReportError(f"no timing log of {args.delay_corner}")
+        budget = output_budget(read(args.sdc))
+        cosim = deck_delay(read(args.deck))
         drc = route_violations(read(args.route_log), read(args.drc_report))
         antennas = antenna_violations(read(args.antennas))
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    slowest = max(delays, key=delays.get)
+    print(f"flow: {args.delay_corner}, clock port to " + ", ".join(f"{name} {delays[name]:.3f}" for name in
+                                                                      ANALOG_OUTPUTS) + " ns")
     print(f"flow: {drc} routing DRC violations, {antennas} antenna violations")
+    print(f"flow: the benches delay the controller's outputs by {cosim:.3f} ns, against {delays[slowest]:.3f} ns "
+          f"to {slowest} and the SDC's {budget:.3f} ns")
     print(f"setup_slack_ns = {min(setups):.3f}")
     print(f"hold_slack_ns = {min(holds):.3f}")
     print(f"violations = {drc + antennas}")
+    print(f"analog_delay_ns = {delays[slowest]:.3f}")
+    print(f"cosim_delay_ns = {cosim:.3f}")
+    print(f"cosim_delay_margin_ns = {cosim - max(delays[slowest], budget):.3f}")
     return 0
 
 

@@ -48,16 +48,22 @@ for file in 6_final.odb 6_final.spef; do
   [ -s "$results/$file" ] || fail "the flow wrote no $file"
 done
 
-# Time the routed block one corner at a time
-for corner in slow fast; do
-  library=$(setting "${corner^^}_LIB_FILES") || fail "can't read the $corner Liberty view from the configuration"
-  [ -f "$library" ] || fail "no $corner Liberty view from the configuration"
+# Time the routed block one Liberty corner at a time
+# At 1.60 V the cells are slower at -40 C than at 100 C, so setup is timed at both ends, and
+# hold at both ends of the fast supply. The kit has no view above 100 C.
+timing_corners="ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95"
+library_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+timing_logs=()
+for corner in $timing_corners; do
+  library=$library_dir/sky130_fd_sc_hd__$corner.lib
+  [ -f "$library" ] || fail "no Liberty view $library"
   if ! RESULTS_DIR=$results CONTROLLER_SDC=$constraints TIMING_CORNER=$corner TIMING_LIB=$library \
       openroad -exit -no_init -threads 2 "$root/flow/timing.tcl" > "timing_$corner.log" 2>&1 < /dev/null; then
     tail -n 20 "timing_$corner.log" >&2
-    fail "timing at the $corner corner failed"
+    fail "timing at $corner failed"
   fi
-  echo "flow: $corner corner timed"
+  timing_logs+=("timing_$corner.log")
+  echo "flow: $corner timed"
 done
 
 # Check antennas on the final layout
@@ -69,7 +75,10 @@ echo "flow: antennas checked"
 
 # Report the figures
 python3 "$root/flow/figures.py" \
-  --timing timing_slow.log timing_fast.log \
+  --timing "${timing_logs[@]}" \
+  --delay-corner ss_n40C_1v60 \
+  --sdc "$constraints" \
+  --deck "$root/spice/obelisk_adc.spice" \
   --route-log "$logs/5_2_route.log" \
   --drc-report "$reports/5_route_drc.rpt" \
   --antennas antennas.log

@@ -45,8 +45,9 @@ set_false_path -hold -from [get_ports pd]
 # DAC word and phases
 # The drivers need the new word within 3 ns of the edge to settle in the 12 ns left of the
 # high half-cycle.
+set analog_budget 3.0
 set analog [get_ports {track cmp_en dac[*] dac_n[*]}]
-set_output_delay {*}$outside -max [expr {$clk_period - 3.0}] $analog
+set_output_delay {*}$outside -max [expr {$clk_period - $analog_budget}] $analog
 set_output_delay {*}$outside -min 0.0 $analog
 
 # Output word

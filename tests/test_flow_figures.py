@@ -20,9 +20,13 @@ def text(name):
         return handle.read()
 
 
-def run(capsys, timing, route_log="route_clean.log", drc_report="drc_clean.rpt", antennas="antennas_clean.log"):
+def run(capsys, timing, route_log="route_clean.log", drc_report="drc_clean.rpt", antennas="antennas_clean.log",
+        deck="deck.spice", delay_corner="ss_n40C_1v60"):
     status = figures.main([
         "--timing", *[case(name) for name in timing],
+        "--delay-corner", delay_corner,
+        "--sdc", case("constraints.sdc"),
+        "--deck", case(deck),
         "--route-log", case(route_log),
         "--drc-report", case(drc_report),
         "--antennas", case(antennas),
@@ -34,7 +38,7 @@ def run(capsys, timing, route_log="route_clean.log", drc_report="drc_clean.rpt",
 
 # Timing logs
 def test_slow_corner():
-    assert figures.corner_slacks(text("timing_slow.log")) == ("slow", 1.151, 0.595)
+    assert figures.corner_slacks(text("timing_slow.log")) == ("ss_n40C_1v60", 0.900, 0.646)
 
 
 def test_negative_slack_is_kept():
@@ -54,6 +58,54 @@ def test_missing_hold_slack_refused():
 def test_infinite_slack_refused():
     with pytest.raises(figures.ReportError, match="not finite"):
         figures.corner_slacks(text("timing_no_clock.log"))
+
+
+# Worst paths and output delays
+def test_worst_setup_path_named():
+    path = figures.worst_path(text("timing_slow.log"), "setup path", "hold path", 0.900, "setup report")
+    assert path == ("cmp_en$_DFFE_PP0P_", "cmp_en")
+
+
+def test_worst_hold_path_named():
+    assert figures.worst_path(text("timing_fast.log"), "hold path", "analog outputs", 0.159, "hold report") == \
+        ("sync[0]$_DFF_PP0_", "sync[1]$_DFF_PP0_")
+
+
+def test_path_must_give_the_worst_slack():
+    with pytest.raises(figures.ReportError, match="not the worst slack"):
+        figures.worst_path(text("timing_path_disagrees.log"), "setup path", "hold path", 0.850, "setup report")
+
+
+def test_analog_delays_read():
+    delays = figures.analog_delays(text("timing_slow.log"))
+    assert len(delays) == 18
+    assert delays["cmp_en"] == 2.748
+    assert delays["dac_n[7]"] == 2.134
+    assert max(delays, key=delays.get) == "cmp_en"
+
+
+def test_missing_analog_output_refused():
+    with pytest.raises(figures.ReportError, match="17 outputs"):
+        figures.analog_delays(text("timing_short_analog.log"))
+
+
+def test_missing_analog_report_refused():
+    with pytest.raises(figures.ReportError, match="analog output report"):
+        figures.analog_delays(text("timing_no_analog.log"))
+
+
+def test_deck_delay_in_ns():
+    assert figures.deck_delay(text("deck.spice")) == pytest.approx(3.5)
+    assert figures.deck_delay(text("deck_short_delay.spice")) == pytest.approx(0.1)
+
+
+def test_deck_without_delay_refused():
+    with pytest.raises(figures.ReportError, match="controller delay"):
+        figures.deck_delay(text("deck_no_delay.spice"))
+
+
+def test_sdc_budget_read():
+    assert figures.output_budget(text("constraints.sdc")) == 3.0
 
 
 # Routing and antennas
@@ -92,9 +144,32 @@ def test_cut_antenna_report_refused():
 
 # Printed figures
 def test_figures_take_the_worst_corner(capsys):
-    status, figure_lines, _ = run(capsys, ["timing_slow.log", "timing_fast.log"])
+    expected = ["setup_slack_ns = 0.900", "hold_slack_ns = 0.159", "violations = 0", "analog_delay_ns = 2.748",
+                "cosim_delay_ns = 3.500", "cosim_delay_margin_ns = 0.500"]
+    for order in (["timing_slow.log", "timing_fast.log"], ["timing_fast.log", "timing_slow.log"]):
+        status, figure_lines, _ = run(capsys, order)
+        assert status == 0
+        assert figure_lines == expected
+
+
+def test_delays_from_the_named_corner(capsys):
+    status, figure_lines, _ = run(capsys, ["timing_slow.log", "timing_fast.log"], delay_corner="ff_n40C_1v95")
     assert status == 0
-    assert figure_lines == ["setup_slack_ns = 1.151", "hold_slack_ns = 0.159", "violations = 0"]
+    assert "analog_delay_ns = 1.748" in figure_lines
+    assert "cosim_delay_margin_ns = 0.500" in figure_lines
+
+
+def test_short_deck_delay_gives_negative_margin(capsys):
+    status, figure_lines, _ = run(capsys, ["timing_slow.log"], deck="deck_short_delay.spice")
+    assert status == 0
+    assert figure_lines[-1] == "cosim_delay_margin_ns = -2.900"
+
+
+def test_delay_corner_missing_prints_no_figure(capsys):
+    status, figure_lines, error = run(capsys, ["timing_fast.log"])
+    assert status == 1
+    assert figure_lines == []
+    assert "no timing log of ss_n40C_1v60" in error
 
 
 def test_violations_add_up(capsys):
@@ -102,7 +177,7 @@ def test_violations_add_up(capsys):
         capsys, ["timing_slow.log"], route_log="route_dirty.log", drc_report="drc_dirty.rpt",
         antennas="antennas_dirty.log")
     assert status == 0
-    assert figure_lines[-1] == "violations = 5"
+    assert "violations = 5" in figure_lines
 
 
 def test_refused_report_prints_no_figure(capsys):
