@@ -8,8 +8,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/layout/cmp_pair.gds
-LAYOUT_LOG := build/layout/magic.log
+LAYOUT_CELLS := cmp_pair cdac
 
 .PHONY: build layout layout-png sim unit logic flow signoff test clean crossings linearity upset-rate datasheet-runs plots
 
@@ -29,19 +28,24 @@ $(COSIM_LIB): $(RTL)
 	@test -f $@ || { tail -n 40 $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen made no $@"; exit 1; }
 	@echo "cosim: $@ ready"
 
-# Magic exits with status 0 after a Tcl error, so the GDS is removed first
+# Magic exits with status 0 after a Tcl error, so each GDS is removed first
 # and checked afterwards.
 layout:
-	@echo "layout: drawing $(LAYOUT_GDS) with layout/cmp_pair.tcl"
-	@rm -f $(LAYOUT_GDS)
-	@mkdir -p $(dir $(LAYOUT_GDS))
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp_pair.tcl > $(LAYOUT_LOG) 2>&1 < /dev/null
-	@grep "^cmp_pair:" $(LAYOUT_LOG) || true
-	@test -f $(LAYOUT_GDS) || { tail -n 20 $(LAYOUT_LOG); echo "layout: magic made no $(LAYOUT_GDS)"; exit 1; }
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+		gds=build/layout/$$cell.gds; log=build/layout/$$cell.log; \
+		echo "layout: drawing $$gds with layout/$$cell.tcl"; \
+		rm -f $$gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > $$log 2>&1 < /dev/null; \
+		grep "^$$cell:" $$log || true; \
+		test -f $$gds || { tail -n 20 $$log; echo "layout: magic made no $$gds"; exit 1; }; \
+	done
 
-# picture of the core for the docs
+# pictures of the drawn cells for the docs
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/cmp_pair_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # six conversions at tt, codes beside the ideal ones
 sim: build

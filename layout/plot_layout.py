@@ -1,4 +1,4 @@
-"""Layout picture of the comparator core."""
+"""Layout picture of a drawn cell."""
 
 import os
 import subprocess
@@ -30,8 +30,9 @@ def main():
     view.zoom_fit()
     view.save_image(png, SIZE, SIZE)
 
-    # say which revision of the layout script drew the picture
-    script = "layout/cmp_pair.tcl"
+    # say which revision of the cell's layout script drew the picture
+    cell = os.path.splitext(os.path.basename(gds))[0]
+    script = f"layout/{cell}.tcl"
     revision = git("log", "-1", "--format=%h", "--", script) or "uncommitted"
     if git("status", "--porcelain", "--", script):
         revision += " with local changes"

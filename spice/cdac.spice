@@ -58,19 +58,10 @@ xd TOP BD cdac_u1
 * The swing of a top plate at full scale falls from 0.9 to 0.7 of the input's, so the high plate
 * stays about 0.25 V under VDD at 1.62 V through the MSB trial and the comparator's release kick,
 * and the conversion common mode rises 40 mV for the input pair at ss, -40 C.
-xatt TOP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
-
-* estimated wire loads
-* Top-plate routing across the array, about 0.4 fF per unit (estimate).
-cw_top TOP VSS 100f
-* Bottom-plate routing to the drivers, about 0.3 fF per unit (estimate).
-cw_b7 B7 VSS 38f
-cw_b6 B6 VSS 19f
-cw_b5 B5 VSS 10f
-cw_b4 B4 VSS 5f
-cw_b3 B3 VSS 3f
-cw_b2 B2 VSS 2f
-cw_b1 B1 VSS 1f
-cw_b0 B0 VSS 1f
-cw_bd BD VSS 1f
+* It is drawn as 86 units (0.8 pF at 9.2 fF), the ring of dummy units around the grid and one
+* row below it. Being the bit units' own shape, they keep the swing free of the MIM's edge bias.
+xatt64 TOP VSS cdac_u64
+xatt16 TOP VSS cdac_u16
+xatt4 TOP VSS cdac_u4
+xatt2 TOP VSS cdac_u2
 .ends cdac
