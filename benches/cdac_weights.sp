@@ -20,7 +20,7 @@ vb0 b0 0 pwl(0 0 170n 0 171n {vref})
 xdut top b7 b6 b5 b4 b3 b2 b1 b0 bd 0 cdac
 
 * The top plate floats, but the operating point needs a DC path at every node. 1 TOhm against
-* the plate's 3 pF bleeds under 1e-7 of a step in 20 ns, far below the 1e-4 that is resolved.
+* the plate's 3.5 pF bleeds about 1e-8 of a step in 20 ns, which moves a departure by under 1e-5 LSB.
 rfloat top 0 1T
 
 .save v(top)

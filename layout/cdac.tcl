@@ -9,8 +9,8 @@ set via_gap 0.15
 set grid_size 16
 
 # The ring of dummy units around the grid and the rows below it form the attenuation capacitor,
-# top plate on TOP and bottom plate on VSS. With TOP over the ring, a unit at the grid's edge sees
-# the same top plates and bottom plates around it as one in the middle.
+# top plate on TOP and bottom plate on VSS. A unit at the grid's edge then has top plates on TOP
+# on every side, as one in the middle has, and its bottom plate takes the same fringe from them.
 set attenuation_rows 1
 
 # bottom-plate straps and buses in um
@@ -28,9 +28,10 @@ set mim_to_metal3 1.34
 set mim_to_via2 0.1
 set metal2_space 0.14
 
-# Bit of each unit, top row first (D is the dummy). Every bit is placed in groups of four
-# mirrored about both axes, so its centroid is the array's centre, and the groups were chosen so
-# that each bit's mean squared distance from the centre is close to the array's.
+# Bit of each unit, top row first (D is the dummy). B7 to B2 are placed in groups of four
+# mirrored about both axes, so each centroid is the array's centre, and the groups were chosen so
+# that each bit's mean squared distance from the centre is close to the array's. B1 takes two
+# opposite units of the central group, and B0 and the dummy the other two.
 set unit_map {
     5767576776757675
     7476767337676747
