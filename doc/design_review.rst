@@ -254,3 +254,113 @@ runs at each corner.
        the order of ``benches/offset.sp``.
      - ``make linearity`` and ``make upset-rate`` with four mismatch samples, whose delay runs
        decide on the right side of 0.5 mV from each trip point.
+
+Fifth round
+-----------
+
+The fifth round was held on the design with every row met at five corners and the comparator
+core drawn. Its netlists, benches, model, controller constraints and flow settings were read, and
+cases that the benches do not hold were run with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1
+     - high
+     - Every strike of ``strike``, ``strike8`` and ``strike_regen`` landed in precharge, because
+       it was timed from the clock pin while the extracted core starts to integrate 0.40 to
+       0.75 ns after the pin's mid-fall. The strike bench's 20 mV at the pins was 14.1 mV
+       between the top plates.
+     - CLKA and CLKB are labelled in the core. Each strike source is triggered by the struck
+       comparator's own clock net in the same run, and the strike bench's input gives 20 mV
+       between the top plates at the struck decision.
+     - ``strike``, ``strike8`` and ``strike_regen`` at every corner. The decoder prints each
+       strike's delay after its clock and fails a run whose strike lands outside the bench's
+       window.
+   * - R5-2
+     - high
+     - The model agreement row could not fail, because the six conversions sit 0.33 to
+       0.47 LSB from their transitions and the nominal codes are ideal, and the model's trip
+       points came from a deck whose top plates are driven, not floating.
+     - Trip points from a floating-plate search. Model and transistor codes are compared one
+       for one on the edges stimuli in the same run.
+     - ``edges_outer`` and ``edges_inner`` (model_diff_codes, project rows at every corner).
+   * - R5-3
+     - medium
+     - The power-down figure added the VDD current and the current into VREF with their signs,
+       so 0.23 uA sunk by the reference reduced the 3.11 uA from VDD.
+     - ``pdn`` prints both currents and adds their magnitudes.
+     - ``pdn`` at every corner (pd_current at ff_hot).
+   * - R5-4
+     - medium
+     - The transistor benches ran the controller's outputs 0.1 ns after the clock edge, while
+       the SDC allows 3 ns.
+     - The d_cosim output delay of ``spice/obelisk_adc.spice`` is 3.5 ns in every bench.
+     - ``flow`` (controller_output_delay); ``edges_outer`` and ``edges_inner`` at every corner
+       with that delay.
+   * - R5-5
+     - medium
+     - The flow timed setup at ss_100C_1v60 only, though ss_n40C_1v60 is slower, and hold at
+       ff_n40C_1v95 only.
+     - The flow repairs at ss_n40C_1v60 and ff_n40C_1v95 and times setup and hold at
+       ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, each slack with its path.
+     - ``flow`` (setup_slack, hold_slack).
+
+Sixth round
+-----------
+
+The sixth round was held on the plan for the drawn arrays and the hardened controller, with the
+kit's MIM rules and a test extraction in Magic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R6-1
+     - high
+     - With voted feedback, a register whose copies are left unvoted can not change a word, so
+       a count of wrong words alone can not catch it, and with an ideal parameter file the
+       re-decision registers never move.
+     - Count also the injections after which the copies still differ two edges later, and
+       strike some frames through the model's strike inputs with noise off.
+     - Not built yet: the hardened controller and its upset bench stand in
+       ``signoff/pending``.
+   * - R6-2
+     - high
+     - The same seed gives a different mismatch sample in another deck, because ngspice hands
+       out draws in the order of expansion, so block runs can not explain a conversion deck's
+       sample.
+     - Each sample's trip points and weights must come from the same run as its conversions.
+     - See the mismatch agreement in ``doc/datasheet.md``.
+   * - R6-3
+     - high
+     - A metal-3 strap from the centre of the array to its edge between units couples about
+       1 fF (0.1 LSB) to TOP.
+     - Bottom-plate straps on metal 2 under the bottom plates, via2 kept out from under the
+       MIM caps, and the one- and two-unit bits placed for short straps.
+     - ``cdac_weight`` in ``signoff/cdac.toml`` at tt, ss_cold and ff_hot.
+   * - R6-4
+     - high
+     - Reruns for agreement, mismatch block runs, a second strike pass and two extracted arrays
+       would take CI past 30 minutes.
+     - One transistor run serves every row on its stimulus, strikes are triggered in the same
+       run, and an extracted conv6 at ss_cold was timed first.
+     - CI time on a clean clone, ``doc/cpu_times.md``.
+   * - R6-5
+     - medium
+     - The SDC's 3 ns counts from a register's clock pin, so the clock tree and the voters lie
+       outside it, and the benches could pass on a delay shorter than the routed block's.
+     - The flow prints the worst clock port to analog output delay at ss_n40C_1v60, and the
+       benches' delay must be at least that and at least 3 ns.
+     - ``flow`` (controller_output_delay, a project row at least 0).

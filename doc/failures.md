@@ -234,3 +234,28 @@ unit tied to the B0 line, which gives 43.5 dB.
 **An empty route DRC report does not prove a clean route.** The router leaves the report empty
 when it finds nothing, and also when it did not run. The flow takes the count from the last
 violation count of the route log and requires the report to list the same number.
+
+## Drawn capacitor array
+
+**The first drawing left 18 units floating.** The VSS straps of the bottom row started at their
+bus, which lies above the lowest row of vias, so LVS found 18 attenuation units unconnected. Each
+strap now runs over every via of its column and on to its bus.
+
+**The weight row was refused before it ran.** The weight bench drives no supply, and signoff
+refuses a row whose bench never uses VDD unless it gives a reason. The row now states that the
+corners set the MIM's capacitance and the temperature, not the supply.
+
+**A spacing check tripped on rounding.** The layout script's own check of the strap spacing
+computed 0.35 - 0.14 - 0.07 as just under 0.14 um and stopped. It now allows 1 nm.
+
+**The dummy-on-LSB fault stopped reaching the benches.** It patched spice/cdac.spice, which the
+converter benches no longer simulate once the array is drawn and extracted. The model-moving
+fault is now the dummy unit wired to the B1 line in both the layout and the schematic, so that
+the extraction still matches its schematic.
+
+## Controller output delay
+
+**The controller's outputs came 0.1 ns after the clock edge in every bench.** The routed
+controller delivers its DAC word up to 2.76 ns after the clock port at ss_n40C_1v60, and the SDC
+allows 3 ns. The d_cosim output delay is now 3.5 ns, and the flow bench fails when the deck's
+delay is below the routed figure or the SDC's budget.
