@@ -782,8 +782,8 @@ proc draw_comparator {suffix} {
     foreach item $shapes { paint_box {*}$item }
     foreach ring $rings { draw_ring {*}$ring }
 
-    # label the struck nets
-    foreach net $sensitive_nets {
+    # label the struck nets and the comparator's own clock
+    foreach net [concat $sensitive_nets CLK] {
         set x [dict get $columns $net x]
         set y [dict get $columns $net middle]
         paint_box metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
