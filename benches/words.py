@@ -24,13 +24,26 @@ TWINS = {"dipa": "dina", "dina": "dipa", "outpa": "outna", "outna": "outpa",
 PRECHARGED_SHARE = 0.8
 PRECHARGE_CHECK = 2e-9
 
-# At tt a struck net fell 1.68 to 1.80 V below its course in the unstruck frame's matching decision,
-# and 0.98 V where a late strike met a net that the latch was already pulling down. With the strike
-# source on a misspelt node the two courses differed by at most 0.1 V, from the time steps around
-# regeneration, so a net must fall 0.3 V below its course to count as struck.
+# At tt a struck integration node fell 1.36 to 1.68 V below its course in the unstruck frame's
+# matching decision, and a struck latch output 0.94 V where a late strike met a net that the latch
+# was already pulling down. With the strike source on a misspelt node the two courses differed by at
+# most 0.1 V, from the time steps around regeneration, so a net must fall 0.3 V below its course to
+# count as struck.
 MOVED_V = 0.3
 MOVE_WINDOW = (-0.5e-9, 1.5e-9)
 MOVE_STEP = 1e-12
+
+# Each strike is 100 fC with 5 ps and 50 ps time constants, and the deck passes every strike on a
+# net through a 0 V source whose current it writes as i(vsense_NET).
+STRIKE_CHARGE = 100e-15
+STRIKE_TAU_RISE, STRIKE_TAU_FALL = 5e-12, 50e-12
+CHARGE_TOLERANCE = 0.02
+ONSET_CURRENT = 1e-6
+
+# Regeneration runs from the moment the output pair has split by 50 mV, when the latch's own
+# feedback has taken over from the input pair, until the lower output passes VDD/2 and the output
+# buffer switches.
+REGENERATION_SPLIT_V = 0.05
 
 
 class RunError(Exception):
@@ -191,6 +204,14 @@ class Strike:
         return TWINS[self.node]
 
     @property
+    def side(self):
+        return self.node[-1]
+
+    @property
+    def clock(self):
+        return f"clk{self.side}"
+
+    @property
     def label(self):
         return f"{self.frame}:{self.cycle}:{self.node}"
 
@@ -236,9 +257,147 @@ def parse_plan(text, frame_count):
     return plan
 
 
-def node_columns(plan):
-    names = sorted({strike.node for strike in plan} | {strike.twin for strike in plan})
-    return ["time"] + [f"v(xadc.xcmp.{name})" for name in names]
+def parse_window(text):
+    """LOW:HIGH in seconds after the struck clock's rise, or regeneration."""
+    if not text:
+        raise RunError("no strike window (--window LOW:HIGH or --window regeneration)")
+    if text == "regeneration":
+        return text
+    fields = text.split(":")
+    try:
+        low, high = (float(field) for field in fields)
+    except ValueError:
+        raise RunError(f"window '{text}' is not LOW:HIGH in seconds or regeneration") from None
+    if not low < high:
+        raise RunError(f"window '{text}' is empty")
+    return low, high
+
+
+def node_columns(plan, window=None):
+    names = {strike.node for strike in plan} | {strike.twin for strike in plan}
+    names |= {strike.clock for strike in plan}
+    if window == "regeneration":
+        names |= {f"{kind}{strike.side}" for strike in plan for kind in ("outp", "outn")}
+    currents = sorted({f"i(vsense_{strike.node})" for strike in plan})
+    return ["time"] + [f"v(xadc.xcmp.{name})" for name in sorted(names)] + currents
+
+
+def integral(times, values, low, high):
+    """Trapezoidal integral of values from low to high."""
+    inside = [index for index in range(len(times)) if low < times[index] < high]
+    points = [(low, value_at(times, values, low))]
+    points += [(times[index], values[index]) for index in inside]
+    points.append((high, value_at(times, values, high)))
+    return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+
+
+def strike_current(elapsed):
+    peak = STRIKE_CHARGE / (STRIKE_TAU_FALL - STRIKE_TAU_RISE)
+    return peak * (math.exp(-elapsed / STRIKE_TAU_FALL) - math.exp(-elapsed / STRIKE_TAU_RISE))
+
+
+def rise_time_to(current):
+    """Time from a strike's onset until its current first reaches current, by bisection on the rise."""
+    top = math.log(STRIKE_TAU_FALL / STRIKE_TAU_RISE) * STRIKE_TAU_RISE * STRIKE_TAU_FALL / (
+        STRIKE_TAU_FALL - STRIKE_TAU_RISE)
+    if current >= strike_current(top):
+        return top
+    low, high = 0.0, top
+    for _ in range(60):
+        middle = (low + high) / 2
+        if strike_current(middle) < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@dataclass
+class Timing:
+    clock_rise: float      # struck comparator's clock at VDD/2
+    onset: float           # start of the strike current
+    charge: float
+    split_v: float = None  # output pair's split and lower output at the onset
+    low_v: float = None
+
+    @property
+    def delay(self):
+        return self.onset - self.clock_rise
+
+
+def timing(nodes, table, frames_seen, strike, period):
+    """Find the struck clock's rise and the strike current's onset and charge in the strike's cycle.
+
+    The onset lies between the last time point under ONSET_CURRENT and the first one over it. The
+    current's known rise places it inside that step, never before the earlier point."""
+    times = nodes["time"]
+    frame = frames_seen[strike.frame - 1]
+    pin_fall = frame.sample + (strike.cycle - FIRST_CYCLE) * period + period / 2
+    vdd = value_at(table["time"], table["v(vdd)"], pin_fall)
+
+    # check that the struck comparator's clock rises once near the pin's fall
+    clock = nodes[f"v(xadc.xcmp.{strike.clock})"]
+    rises = [moment for moment in crossings(times, clock, vdd / 2, True) if abs(moment - pin_fall) < period / 4]
+    if len(rises) != 1:
+        raise RunError(f"strike {strike.label}: {strike.clock} rises {len(rises)} times within a quarter cycle "
+                       f"of the clock pin's fall at {pin_fall * 1e9:.3f} ns")
+
+    # find the one onset of strike current in the cycle
+    current = nodes[f"i(vsense_{strike.node})"]
+    start, end = pin_fall - period / 2, pin_fall + period / 2
+    onsets = []
+    for index in range(1, len(times)):
+        if start < times[index] <= end and current[index - 1] < ONSET_CURRENT <= current[index]:
+            onsets.append(max(times[index - 1], times[index] - rise_time_to(current[index])))
+    if len(onsets) != 1:
+        raise RunError(f"strike {strike.label}: {len(onsets)} strike currents on {strike.node} in cycle "
+                       f"{strike.cycle} of frame {strike.frame}, one expected")
+    found = Timing(rises[0], onsets[0], integral(times, current, start, end))
+    if abs(found.charge / STRIKE_CHARGE - 1) > CHARGE_TOLERANCE:
+        raise RunError(f"strike {strike.label}: {found.charge * 1e15:.2f} fC in the strike, "
+                       f"{STRIKE_CHARGE * 1e15:.0f} fC expected")
+
+    # the output pair at the onset, before the strike has moved it
+    pair = [nodes.get(f"v(xadc.xcmp.{kind}{strike.side})") for kind in ("outp", "outn")]
+    if None not in pair:
+        levels = [value_at(times, values, found.onset) for values in pair]
+        found.split_v = abs(levels[0] - levels[1])
+        found.low_v = min(levels)
+    return found
+
+
+def check_timing(plan, timings, window, table):
+    """Print each strike's delay after its clock, and stop the run if one lands outside its window."""
+    outside = []
+    for strike, found in zip(plan, timings):
+        text = (f"strike {strike.label}: {strike.clock} at VDD/2 {found.clock_rise * 1e9:.3f} ns, "
+                f"strike from {found.onset * 1e9:.3f} ns, {found.charge * 1e15:.1f} fC")
+        if found.split_v is not None:
+            text += (f", output pair split by {found.split_v * 1e3:.0f} mV with the lower output "
+                     f"at {found.low_v:.3f} V at its onset")
+        print(text)
+        print(f"delay_{strike.frame}_{strike.cycle}_{strike.node}_ns = {found.delay * 1e9:.4f}")
+        if window == "regeneration":
+            vdd = value_at(table["time"], table["v(vdd)"], found.onset)
+            if found.split_v < REGENERATION_SPLIT_V or found.low_v <= vdd / 2:
+                outside.append(strike.label)
+        elif not window[0] <= found.delay <= window[1]:
+            outside.append(strike.label)
+    if outside:
+        where = ("in regeneration" if window == "regeneration"
+                 else f"from {window[0] * 1e9:g} to {window[1] * 1e9:g} ns after the struck clock's rise")
+        raise RunError(f"strikes {' '.join(outside)} land outside their window, {where}")
+
+
+def check_total_charge(nodes, plan):
+    """Check that each struck net takes no strike beyond the plan's."""
+    for net in sorted({strike.node for strike in plan}):
+        count = sum(strike.node == net for strike in plan)
+        times = nodes["time"]
+        charge = integral(times, nodes[f"i(vsense_{net})"], times[0], times[-1])
+        if abs(charge / (count * STRIKE_CHARGE) - 1) > CHARGE_TOLERANCE:
+            raise RunError(f"{net} takes {charge * 1e15:.1f} fC in the run, {count} strikes of "
+                           f"{STRIKE_CHARGE * 1e15:.0f} fC planned")
 
 
 @dataclass
@@ -249,18 +408,18 @@ class Landing:
     twin_v: float
 
 
-def landing(nodes, table, frames_seen, strike, period):
-    """Check that a strike landed on a live net, and measure how far the net fell."""
+def landing(nodes, table, frames_seen, strike, period, onset):
+    """Check that a strike landed on a live net, and measure how far the net fell after its onset."""
     times = nodes["time"]
     struck, twin = nodes[f"v(xadc.xcmp.{strike.node})"], nodes[f"v(xadc.xcmp.{strike.twin})"]
     frame, reference = frames_seen[strike.frame - 1], frames_seen[0]
-    clock_rise = frame.sample + (strike.cycle - FIRST_CYCLE) * period + period / 2
+    pin_fall = frame.sample + (strike.cycle - FIRST_CYCLE) * period + period / 2
     cycles_apart = round((frame.sample - reference.sample) / period) + strike.cycle - strike.reference_cycle
     shift = cycles_apart * period
-    vdd = value_at(table["time"], table["v(vdd)"], clock_rise)
+    vdd = value_at(table["time"], table["v(vdd)"], pin_fall)
 
     # check that both nets are precharged
-    before = clock_rise - PRECHARGE_CHECK
+    before = pin_fall - PRECHARGE_CHECK
     for name, values in ((strike.node, struck), (strike.twin, twin)):
         for moment, where in ((before, "struck"), (before - shift, "unstruck")):
             level = value_at(times, values, moment)
@@ -272,7 +431,7 @@ def landing(nodes, table, frames_seen, strike, period):
     found = Landing(-math.inf, 0.0, 0.0, 0.0)
     steps = round((MOVE_WINDOW[1] - MOVE_WINDOW[0]) / MOVE_STEP)
     for step in range(steps + 1):
-        moment = clock_rise + MOVE_WINDOW[0] + step * MOVE_STEP
+        moment = onset + MOVE_WINDOW[0] + step * MOVE_STEP
         level = value_at(times, struck, moment)
         drop = value_at(times, struck, moment - shift) - level
         if drop > found.drop_v:
@@ -343,11 +502,14 @@ def main(arguments=None):
                         "unstruck (strike)")
     parser.add_argument("--rule", choices=["caught", "harmless"], default="caught",
                         help="caught: every strike must be flagged; harmless: a strike may flip nothing (strike)")
+    parser.add_argument("--window", help="LOW:HIGH in seconds after the struck clock's rise, or regeneration, "
+                        "where every strike must start (strike)")
     options = parser.parse_args(arguments)
     try:
         if options.mode != "wake" and options.frames is None:
             raise RunError("no frame count (--frames)")
         plan = parse_plan(options.strikes, options.frames) if options.mode == "strike" else None
+        window = parse_window(options.window) if options.mode == "strike" else None
         table = read_table(options.file)
         seen = frames(table, options.period)
         print(f"words: {len(seen)} whole frames in {options.file}")
@@ -358,10 +520,16 @@ def main(arguments=None):
             figures = first_valid(seen, table)
         else:
             expect_frames(seen, options.frames)
-            nodes = read_table(options.nodes, node_columns(plan))
-            print(f"words: {len(plan)} strikes, nets from {options.nodes}")
-            landings = [landing(nodes, table, seen, strike, options.period) for strike in plan]
+            nodes = read_table(options.nodes, node_columns(plan, window))
+            print(f"words: {len(plan)} strikes, nets, clocks and strike currents from {options.nodes}")
+            timings = [timing(nodes, table, seen, strike, options.period) for strike in plan]
+            check_total_charge(nodes, plan)
+            landings = [landing(nodes, table, seen, strike, options.period, found.onset)
+                        for strike, found in zip(plan, timings)]
             figures = strikes(seen, plan, landings, options.rule)
+            check_timing(plan, timings, window, table)
+            figures["charge_min_fc"] = min(found.charge for found in timings) * 1e15
+            figures["charge_max_fc"] = max(found.charge for found in timings) * 1e15
     except RunError as error:
         print(f"words: error: {error}", file=sys.stderr)
         return 1

@@ -170,46 +170,98 @@ STRIKE8_PLAN = ("2:2:dipa,2:6:dina,2:10:dipa,3:3:dina,3:7:dina,3:11:dina,4:4:din
 REGEN_PLAN = "2:2:outpa,3:2:outna,4:2:outpb,5:2:outnb,6:2:outpa,7:2:outna,8:2:outpb,9:2:outnb"
 
 
-def node_table(count, plan, depth=None, skip=(), floating=()):
-    """Every struck net and twin: precharged to VDD, falling to 0 V over 0.5 ns from the clock pin's
-    fall, and precharged again when the pin rises. A struck net falls to VDD - depth within 50 ps of
-    a strike 0.15 ns after the pin falls. Strikes in skip leave their net alone, and nets in floating
-    stay at 0 V."""
-    depth = depth or {}
+CLOCK_LAG = 0.3e-9
+CLOCK_RAMP = 0.1e-9
+
+
+def course(name, offset):
+    """Unstruck level of a net at offset after the clock pin's fall.
+
+    Every net is precharged to VDD while the comparator clock is low, from CLOCK_LAG after the pin
+    rises until CLOCK_LAG after it falls. In evaluation DIP, DIN and OUTN fall to 0 V over 0.5 ns and
+    OUTP over 1 ns, so the output pair splits by 50 mV after 27.8 ps and OUTN passes VDD/2 after
+    0.25 ns. The clocks rise and fall over CLOCK_RAMP about those moments."""
+    elapsed = offset - CLOCK_LAG
+    if name.startswith("clk"):
+        rise = min(max(elapsed / CLOCK_RAMP + 0.5, 0.0), 1.0)
+        fall = min(max((elapsed - PERIOD / 2) / CLOCK_RAMP + 0.5, 0.0), 1.0)
+        return VDD * (rise - fall)
+    if elapsed < 0 or elapsed >= PERIOD / 2:
+        return VDD
+    span = 1e-9 if name.startswith("outp") else 0.5e-9
+    return VDD * max(0.0, 1 - elapsed / span)
+
+
+def node_table(count, plan, depth=None, skip=(), floating=(), delay=None, scale=None, silent=(), extra=None,
+               clocks=("clka", "clkb")):
+    """Every struck net, its twin and both output pairs, the comparator clocks, and one strike current
+    on each struck net.
+
+    Strike ENTRY starts delay[ENTRY] (0.05 ns unless given) after its comparator clock passes VDD/2,
+    with scale[ENTRY] times 100 fC, and its net falls to VDD - depth[ENTRY] (0 V unless given) from
+    50 ps after the start until the pin rises. Strikes in skip leave their net alone, strikes in silent
+    draw no current, nets in floating stay at 0 V, and extra = (frame, cycle, net) adds a strike that
+    the plan does not hold. Only the clocks listed are written."""
+    depth, delay, scale = depth or {}, delay or {}, scale or {}
     struck = {}
     for entry in plan.split(","):
         frame, cycle, node = entry.split(":")
         struck[(int(frame), int(cycle))] = (node, entry)
-    names = sorted(words.TWINS)
-    times, columns = [0.0], {name: [VDD] for name in names}
+    if extra:
+        struck[extra[:2]] = (extra[2], "extra")
+    names = sorted(set(words.TWINS) | set(clocks))
+    currents = sorted({node for node, _ in struck.values()})
+    onsets = {}
+    times = set()
     for frame in range(1, count + 1):
         sample = FIRST_SAMPLE + 16 * (frame - 1) * PERIOD
         for cycle in range(0, 16):
             fall = sample + (cycle - 2) * PERIOD + PERIOD / 2
-            for offset in (0, 0.15e-9, 0.2e-9, 0.5e-9, PERIOD / 2, PERIOD / 2 + 0.2e-9):
-                moment = fall + offset
-                times.append(moment)
-                for name in names:
-                    if offset < PERIOD / 2:
-                        level = VDD * max(0.0, 1 - offset / 0.5e-9)
-                    else:
-                        level = VDD if offset > PERIOD / 2 else 0.0
-                    node, entry = struck.get((frame, cycle), (None, None))
-                    if name == node and entry not in skip and 0.2e-9 <= offset < PERIOD / 2:
-                        level = min(level, VDD - depth.get(entry, VDD))
-                    columns[name].append(0.0 if name in floating else level)
+            for offset in (-2e-9, 0.0, CLOCK_LAG - CLOCK_RAMP / 2, CLOCK_LAG, CLOCK_LAG + CLOCK_RAMP / 2,
+                           CLOCK_LAG + 0.5e-9, CLOCK_LAG + 1e-9, PERIOD / 2 + CLOCK_LAG - CLOCK_RAMP / 2,
+                           PERIOD / 2 + CLOCK_LAG + CLOCK_RAMP / 2):
+                times.add(fall + offset)
+            if (frame, cycle) in struck:
+                node, entry = struck[(frame, cycle)]
+                onset = fall + CLOCK_LAG + delay.get(entry, 0.05e-9)
+                onsets[(frame, cycle)] = (onset, fall)
+                # a grid that does not meet the onset, so the decoder must place it inside a step
+                times.update(onset - 20.3e-12 + step * 1.3e-12 for step in range(800))
+    times = sorted(times)
+
     table = {"time": times}
-    table.update({f"v(xadc.xcmp.{name})": columns[name] for name in names})
+    table.update({f"v(xadc.xcmp.{name})": [] for name in names})
+    table.update({f"i(vsense_{node})": [] for node in currents})
+    for moment in times:
+        frame = min(max(int((moment - FIRST_SAMPLE + 2 * PERIOD) // (16 * PERIOD)) + 1, 1), count)
+        sample = FIRST_SAMPLE + 16 * (frame - 1) * PERIOD
+        cycle = int((moment - sample + PERIOD) // PERIOD) + 1
+        fall = sample + (cycle - 2) * PERIOD + PERIOD / 2
+        offset = moment - fall
+        node, entry = struck.get((frame, cycle), (None, None))
+        onset = onsets.get((frame, cycle), (None,))[0]
+        for name in names:
+            level = course(name, offset)
+            if name == node and entry not in skip and onset + 50e-12 <= moment < fall + PERIOD / 2:
+                level = min(level, VDD - depth.get(entry, VDD))
+            table[f"v(xadc.xcmp.{name})"].append(0.0 if name in floating else level)
+        for net in currents:
+            value = 0.0
+            if net == node and entry not in silent and moment > onset:
+                value = scale.get(entry, 1.0) * words.strike_current(moment - onset)
+            table[f"i(vsense_{net})"].append(value)
     return table
 
 
-def run_strikes(tmp_path, frames, plan=STRIKE_PLAN, *options, nodes=None):
+def run_strikes(tmp_path, frames, plan=STRIKE_PLAN, *options, nodes=None, window="0:0.1e-9"):
     """Decode a strike run whose nets follow node_table unless nodes is given."""
     path = write(tmp_path, table_for(frames))
     nodes_path = write(tmp_path, nodes or node_table(len(frames), plan or STRIKE_PLAN), "nodes.txt")
     arguments = ["strike", "--frames", str(len(frames)), "--file", str(path), "--nodes", str(nodes_path)]
     if plan is not None:
         arguments += ["--strikes", plan]
+    if window is not None:
+        arguments += ["--window", window]
     return words.main(arguments + list(options))
 
 
@@ -238,8 +290,8 @@ def test_strike_caught(tmp_path, capsys):
     assert run_strikes(tmp_path, strike_frames()) == 0
     found = figures(capsys)
     assert found["missed"] == 0 and found["err_lsb"] == 0 and found["unstruck_upset"] == 0
-    # the unstruck course is at VDD (1 - 0.2 / 0.5) = 1.08 V when the struck net reaches 0 V
-    assert found["node_drop_min_v"] == pytest.approx(1.08, abs=0.01)
+    # the unstruck course is at VDD (1 - 0.1 / 0.5) = 1.44 V when the struck net reaches 0 V
+    assert found["node_drop_min_v"] == pytest.approx(1.44, abs=0.01)
 
 
 def test_strike_without_flag_is_missed(tmp_path, capsys):
@@ -288,7 +340,7 @@ def test_smallest_drop_in_both_orders(tmp_path, capsys):
     for depth in ({"2:2:dipa": 1.2, "3:2:dinb": 1.7}, {"2:2:dipa": 1.7, "3:2:dinb": 1.2}):
         nodes = node_table(3, STRIKE_PLAN, depth=depth)
         assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 0
-        assert figures(capsys)["node_drop_min_v"] == pytest.approx(1.08 - (VDD - 1.2), abs=0.01)
+        assert figures(capsys)["node_drop_min_v"] == pytest.approx(1.44 - (VDD - 1.2), abs=0.01)
 
 
 def test_strike8_every_strike_caught(tmp_path, capsys):
@@ -364,10 +416,10 @@ def test_unmoved_node_fails(tmp_path):
 
 
 def test_shallow_strike_fails(tmp_path):
-    # 1.6 V down from VDD is 0.2 V, which is 0.88 V below the unstruck course, so this one passes
-    assert run_strikes(tmp_path, strike_frames(), nodes=node_table(3, STRIKE_PLAN, depth={"2:2:dipa": 1.6})) == 0
-    # 0.9 V down from VDD is 0.9 V, which is only 0.18 V below it
-    assert run_strikes(tmp_path, strike_frames(), nodes=node_table(3, STRIKE_PLAN, depth={"2:2:dipa": 0.9})) == 1
+    # 1.2 V down from VDD is 0.6 V, which is 0.84 V below the unstruck course, so this one passes
+    assert run_strikes(tmp_path, strike_frames(), nodes=node_table(3, STRIKE_PLAN, depth={"2:2:dipa": 1.2})) == 0
+    # 0.6 V down from VDD is 1.2 V, which is only 0.24 V below it
+    assert run_strikes(tmp_path, strike_frames(), nodes=node_table(3, STRIKE_PLAN, depth={"2:2:dipa": 0.6})) == 1
 
 
 def test_floating_node_fails(tmp_path):
@@ -453,3 +505,106 @@ def test_short_line_fails(tmp_path):
     lines[40] = " ".join(lines[40].split()[:-1])
     path.write_text("\n".join(lines) + "\n")
     assert words.main(["conversion", "--frames", "1", "--file", str(path)]) == 1
+
+
+def test_strike_delay_and_charge_known(tmp_path, capsys):
+    delay = {"2:2:dipa": 0.05e-9, "3:2:dinb": 0.08e-9}
+    nodes = node_table(3, STRIKE_PLAN, delay=delay)
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 0
+    found = figures(capsys)
+    assert found["delay_2_2_dipa_ns"] == pytest.approx(0.05, abs=0.001)
+    assert found["delay_3_2_dinb_ns"] == pytest.approx(0.08, abs=0.001)
+    assert found["charge_min_fc"] == pytest.approx(100, abs=0.5)
+    assert found["charge_max_fc"] == pytest.approx(100, abs=0.5)
+
+
+def test_onset_inside_a_step():
+    for current in (1e-6, 1e-4, 1e-3, 1.5e-3):
+        assert words.strike_current(words.rise_time_to(current)) == pytest.approx(current, rel=1e-6)
+
+
+@pytest.mark.parametrize("entry,delay", [("2:2:dipa", 0.15e-9), ("3:2:dinb", -0.1e-9), ("3:2:dinb", -0.02e-9)])
+def test_strike_outside_window_fails(tmp_path, entry, delay):
+    print(f"strike {entry} {delay * 1e9:+.2f} ns after its clock")
+    nodes = node_table(3, STRIKE_PLAN, delay={entry: delay})
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_strike_late_in_window_passes(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN, delay={"2:2:dipa": 0.095e-9})
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 0
+
+
+def test_missing_clock_column_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN, clocks=("clka",))
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_clock_that_never_rises_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN)
+    nodes["v(xadc.xcmp.clkb)"] = [0.0] * len(nodes["time"])
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_missing_current_column_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN)
+    del nodes["i(vsense_dinb)"]
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_strike_without_current_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN, silent={"2:2:dipa"})
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_strike_current_of_the_wrong_sign_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN, scale={"3:2:dinb": -1.0})
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+@pytest.mark.parametrize("scale", [0.5, 0.97, 1.03, 2.0])
+def test_wrong_charge_fails(tmp_path, scale):
+    nodes = node_table(3, STRIKE_PLAN, scale={"2:2:dipa": scale})
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_unplanned_strike_fails(tmp_path):
+    nodes = node_table(3, STRIKE_PLAN, extra=(2, 5, "dipa"))
+    assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 1
+
+
+def test_charge_extremes_in_both_orders(tmp_path, capsys):
+    for first, second in ((0.99, 1.015), (1.015, 0.99)):
+        nodes = node_table(3, STRIKE_PLAN, scale={"2:2:dipa": first, "3:2:dinb": second})
+        assert run_strikes(tmp_path, strike_frames(), nodes=nodes) == 0
+        found = figures(capsys)
+        assert found["charge_min_fc"] == pytest.approx(99, abs=0.3)
+        assert found["charge_max_fc"] == pytest.approx(101.5, abs=0.3)
+
+
+@pytest.mark.parametrize("window", [None, "", "0.1e-9:0", "0:0", "0", "0:0.1e-9:1", "early:late", "regen"])
+def test_garbled_window_fails(tmp_path, window):
+    print(f"window '{window}'")
+    assert run_strikes(tmp_path, strike_frames(), window=window) == 1
+
+
+def regen_nodes(delay=None):
+    return node_table(9, REGEN_PLAN, delay={entry: (delay or {}).get(entry, 0.1e-9) for entry in REGEN_PLAN.split(",")})
+
+
+def test_regeneration_window_passes(tmp_path, capsys):
+    # 0.1 ns after the clock the pair is split by 180 mV and OUTN is at 1.44 V
+    assert run_strikes(tmp_path, regen_frames(), REGEN_PLAN, "--rule", "harmless", nodes=regen_nodes(),
+                       window="regeneration") == 0
+    found = figures(capsys)
+    assert found["missed"] == 0
+    assert found["delay_4_2_outpb_ns"] == pytest.approx(0.1, abs=0.001)
+
+
+@pytest.mark.parametrize("delay", [0.01e-9, 0.02e-9, 0.26e-9, 0.4e-9])
+def test_strike_outside_regeneration_fails(tmp_path, delay):
+    # The pair splits by 50 mV 27.8 ps after the clock, and OUTN passes VDD/2 after 0.25 ns.
+    print(f"strike {delay * 1e9:.2f} ns after its clock")
+    nodes = regen_nodes({"6:2:outpa": delay})
+    assert run_strikes(tmp_path, regen_frames(), REGEN_PLAN, "--rule", "harmless", nodes=nodes,
+                       window="regeneration") == 1
