@@ -3,7 +3,8 @@ Obelisk-Twin comparator strike at the MSB decision
 .include adc_rig.spice
 
 * constant input, 29.2 mV
-* The top plates swing by about 0.69 of the input, so the MSB decision sees about 20 mV.
+* The top plates swing by 0.66 to 0.71 of the input over the corners, so the MSB decision sees
+* 19.3 to 20.6 mV.
 vcm cm 0 {vdd/2}
 vdp inp_src cm 14.6m
 vdn cm inn_src 14.6m
