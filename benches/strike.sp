@@ -1,6 +1,7 @@
 Obelisk-Twin comparator strike at the MSB decision
 .include ../spice/obelisk_adc.spice
 .include adc_rig.spice
+.include strike_pulse.spice
 
 * constant input, 29.2 mV
 * The top plates swing by 0.66 to 0.71 of the input over the corners, so the MSB decision sees
@@ -12,20 +13,6 @@ vdn cm inn_src 14.6m
 * start held high, power-down released at 150 ns
 vstart start_src 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
-
-* one strike, 100 fC with 5 ps and 50 ps time constants, drawn from STRUCK to ground
-* A timer counts 1 V per ns while CLK is above VDD/2, from 1 ns before the clock pin falls at
-* FALL until 5 ns after it, and the strike starts when the timer reaches DELAY in ns. The
-* trigger is a tanh step 20 mV wide rather than a comparison, and the timer is 1 nF, so the
-* time steps resolve its start to well under 1 ps.
-.subckt strike_pulse clk struck fall=0 delay=0
-btimer 0 timer i = (time > {fall - 1e-9} && time < {fall + 5e-9})
-+ * 0.5 * (1 + tanh((v(clk) - {vdd/2}) / 0.02))
-ctimer timer 0 1n
-rtimer timer 0 1T
-bstrike struck 0 i = {1e-13 / 45e-12} * (exp(-uramp(v(timer) - {delay}) / 0.05)
-+ - exp(-uramp(v(timer) - {delay}) / 0.005))
-.ends strike_pulse
 
 * strikes 0.05 ns after the struck comparator's clock rises, into integration
 * Frame 1 samples at 1287.5 ns and is left alone. Frames 2 and 3 sample at 1787.5 ns and
@@ -44,7 +31,7 @@ save v(vdd) v(vref) v(pd) v(vinp) v(vinn) v(valid) v(upset) v(xadc.track) v(xadc
 + v(xadc.xcmp.dipa) v(xadc.xcmp.dina) v(xadc.xcmp.dipb) v(xadc.xcmp.dinb)
 + v(xadc.xcmp.clka) v(xadc.xcmp.clkb) v(xadc.topp) v(xadc.topn) i(vsense_dipa) i(vsense_dinb)
 + v(xstrike_a.timer) v(xstrike_b.timer)
-tran 0.5n 2760n 0 0.5n
+tran 0.5n 2775n 0 0.5n
 
 * plates just before each struck decision, the struck node and its twin 125 ps into the strike,
 * and the latch outputs at the end of each struck cycle

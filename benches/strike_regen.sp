@@ -72,7 +72,7 @@ save v(vdd) v(vref) v(pd) v(vinp) v(vinn) v(valid) v(upset) v(xadc.track) v(xadc
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xadc.xcmp.outpa) v(xadc.xcmp.outna) v(xadc.xcmp.outpb) v(xadc.xcmp.outnb)
 + v(xadc.xcmp.clka) v(xadc.xcmp.clkb) i(vsense_outpa) i(vsense_outna) i(vsense_outpb) i(vsense_outnb)
-tran 0.5n 3760n 0 0.5n
+tran 0.5n 3775n 0 0.5n
 
 * each comparator clock in the evaluation of its first strike, which shows that the names reach the core
 meas tran a_clock_v find v(xadc.xcmp.clka) at=1808.1n

@@ -1,6 +1,7 @@
 Obelisk-Twin waveforms for the datasheet: one clean frame and one with a caught strike
 .include ../spice/obelisk_adc.spice
 .include adc_rig.spice
+.include strike_pulse.spice
 
 * constant input, 20 mV
 vcm cm 0 {vdd/2}
@@ -12,8 +13,8 @@ vstart start_src 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 
 * strike comparator A in the MSB decision of frame 2, as in the strike bench
-* 100 fC with 5 ps and 50 ps time constants, drawn from DIPA as the comparator clock rises.
-istrike_a xadc.xcmp.dipa 0 exp(0 2.2222m 1803.275n 5p 1803.275n 50p)
+* 100 fC with 5 ps and 50 ps time constants, drawn from DIPA 0.05 ns after CLKA rises.
+xstrike_a xadc.xcmp.clka xadc.xcmp.dipa strike_pulse fall=1803.125e-9 delay=0.05
 
 .control
 save v(clk) v(pd) v(xadc.clkc) v(xadc.track) v(xadc.cmp_en) v(xadc.topp) v(xadc.topn) v(xadc.da) v(xadc.db)

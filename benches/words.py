@@ -408,18 +408,20 @@ class Landing:
     twin_v: float
 
 
-def landing(nodes, table, frames_seen, strike, period, onset):
+def landing(nodes, table, frames_seen, strike, period, found_timing):
     """Check that a strike landed on a live net, and measure how far the net fell after its onset."""
     times = nodes["time"]
     struck, twin = nodes[f"v(xadc.xcmp.{strike.node})"], nodes[f"v(xadc.xcmp.{strike.twin})"]
     frame, reference = frames_seen[strike.frame - 1], frames_seen[0]
-    pin_fall = frame.sample + (strike.cycle - FIRST_CYCLE) * period + period / 2
+    onset, clock_rise = found_timing.onset, found_timing.clock_rise
     cycles_apart = round((frame.sample - reference.sample) / period) + strike.cycle - strike.reference_cycle
     shift = cycles_apart * period
-    vdd = value_at(table["time"], table["v(vdd)"], pin_fall)
+    vdd = value_at(table["time"], table["v(vdd)"], clock_rise)
 
     # check that both nets are precharged
-    before = pin_fall - PRECHARGE_CHECK
+    # The check counts back from the struck clock itself, because the sample, and so the clock pin's
+    # edge that the frame implies, moves with the controller's output delay.
+    before = clock_rise - PRECHARGE_CHECK
     for name, values in ((strike.node, struck), (strike.twin, twin)):
         for moment, where in ((before, "struck"), (before - shift, "unstruck")):
             level = value_at(times, values, moment)
@@ -524,7 +526,7 @@ def main(arguments=None):
             print(f"words: {len(plan)} strikes, nets, clocks and strike currents from {options.nodes}")
             timings = [timing(nodes, table, seen, strike, options.period) for strike in plan]
             check_total_charge(nodes, plan)
-            landings = [landing(nodes, table, seen, strike, options.period, found.onset)
+            landings = [landing(nodes, table, seen, strike, options.period, found)
                         for strike, found in zip(plan, timings)]
             figures = strikes(seen, plan, landings, options.rule)
             check_timing(plan, timings, window, table)

@@ -62,14 +62,17 @@ R and C low, ff at 1.98 V and 125 C with R and C high, sf and fs), each with the
 
 `signoff/cmp_pair.toml` judges the drawn core alone: DRC in the PDK's KLayout deck and in Magic's
 full rules, LVS against `spice/cmp_pair.spice`, and the core's decision time on its extraction.
-Four planted faults are patches that `signoff run` applies to a copy of the project, and each
-must turn a passing row into a failing one.
+`signoff/cdac.toml` does the same for the drawn capacitor array, with the departure of each bit's
+weight from its binary share as its row. Every converter bench simulates both drawn blocks as
+extracted (capacitance only). Five planted faults are patches that `signoff run` applies to a copy
+of the project, and each must turn a passing row into a failing one.
 
 | Patch | Fault | Row that fails |
 |---|---|---|
 | `tests/faults/uncrossed_inputs.patch` | comparator B's inputs drawn straight instead of crossed | LVS of cmp_pair |
+| `tests/faults/b7_unit_on_b6.patch` | one B7 unit of the array wired to the B6 strap | weight_error of cdac |
 | `tests/faults/regular_vt_input_switch.patch` | input switch of regular-Vt devices | track_tau_spread |
-| `tests/faults/dummy_on_lsb.patch` | the array's dummy unit tied to the B0 line | sndr, through the weights that the model bench extracts |
+| `tests/faults/dummy_on_b1.patch` | the array's dummy unit wired to the B1 line, in layout and schematic alike | sndr, through the weights that the model bench extracts |
 | `tests/faults/unflagged_opposite_disagreement.patch` | the opposite disagreement taken as not DA without UPSET | logic_bench |
 
 ## Comparator core layout
@@ -90,8 +93,7 @@ cross there, so each reaches the in+ of one comparator and the in- of the other 
 length and with the same neighbours. Each comparator has its own p-tap rings around its NMOS and
 its own n-tap ring in its well, and its struck nodes are at least 10 um from the other's, which
 the layout script checks. The picture is drawn by `make layout-png`, which prints the revision
-of the layout script that drew it. The one above was drawn at revision 778136b, and the layout
-script has not changed since.
+of the layout script that drew it. The one above was drawn at revision ee4e3e5.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -101,19 +103,44 @@ script has not changed since.
 | TOPP, TOPN | met3, met2 | stacked at the input crossing, on the centre line |
 | DA, DB | met3 | output column of each comparator |
 
-The struck nets DIPA, DINA, OUTPA, OUTNA, DIPB, DINB, OUTPB and OUTNB are labelled on met3, so
-the benches reach them by the same name in the schematic and in the flat extraction. The ports
-sit inside the cell, so the level above reaches them from above.
+The struck nets DIPA, DINA, OUTPA, OUTNA, DIPB, DINB, OUTPB and OUTNB and each comparator's own
+clock, CLKA and CLKB, are labelled on met3, so the benches reach them by the same name in the
+schematic and in the flat extraction. The strike benches trigger every strike from the struck
+comparator's clock. The ports sit inside the cell, so the level above reaches them from above.
+
+## Capacitor array layout
+
+One side's array, cell cdac, is drawn by `layout/cdac.tcl` on a fixed 4 um pitch, and `make
+layout` writes it to `build/layout/cdac.gds` beside the core. Both sides of the converter use it.
+
+![cdac layout](doc/cdac_layout.png)
+
+The 255 bit units and the dummy are 2 x 2 um cap_mim_m3_1 units on a 16 x 16 grid. B7 to B2 are
+placed in groups of four mirrored about both axes, so every bit's centroid lies on the array's
+centre and a linear gradient moves every weight in proportion. B1, B0 and the dummy form the
+central group. A ring of 68 units and one more row of 18 surround the grid with their top plates
+on TOP and their bottom plates on VSS. These 86 units are the 0.8 pF attenuation capacitor, and
+they give every edge unit the same neighbours as an inner one. Each bit's bottom plates are
+strapped on metal 2 under the plates and led to metal 1 buses under the bottom rows, so no
+bottom-plate wire runs on metal 3 between top plates, and via2 stays out from under the MIM caps.
+TOP is joined on metal 4 along each row. The script prints the unit map and each bit's centroid,
+and stops if a bit has the wrong number of units. The picture above was drawn at revision
+adf7491.
+
+| Port | Layer | Place |
+|---|---|---|
+| TOP | met4 | west edge |
+| B7 to B0, BD, VSS | met1 | buses at the west edge, under the bottom rows |
 
 ## Commands
 
 ```
 make sim         # six conversions at tt, with each code beside its ideal one
-make layout      # draws the comparator core into build/layout/cmp_pair.gds
-make layout-png  # draws doc/cmp_pair_layout.png from it
+make layout      # draws the comparator core and the array into build/layout/
+make layout-png  # draws doc/cmp_pair_layout.png and doc/cdac_layout.png from them
 make crossings   # each block's shortest bench at the crossing corners, outside CI, into doc/crossings.md
 make logic       # controller bench and reset test in Icarus
-make flow        # the controller through the stock OpenROAD flow, timed at the slow and fast corners
+make flow        # the controller through the stock OpenROAD flow, timed at four Liberty corners
 make linearity   # model ramp histogram at tt, nominal and with mismatch, into doc/linearity.md
 make upset-rate  # model false UPSET and lost words at every corner, into doc/upsets.md
 make datasheet-runs plots   # the tt runs behind the datasheet's plots, then the plots
@@ -124,7 +151,7 @@ make test        # builds the controller and the core, runs the project's tests,
 Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, the
 sky130A PDK under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for the plots), and the
 sign-off command `signoff`, which the project does not contain. `signoff` judges every row of `signoff/obelisk.toml` at the corners of the locked
-limits, and the drawn core's DRC, LVS and extraction in `signoff/cmp_pair.toml`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
+limits, and the drawn blocks' DRC, LVS and extraction in `signoff/cmp_pair.toml` and `signoff/cdac.toml`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI prints, and nothing is signed off then.
 
 ## Repository
@@ -132,7 +159,7 @@ that failed is listed in `signoff/pending`, which CI prints, and nothing is sign
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: cmp_pair and strongarm, cdac, tgate, top_switch, dac_driver, cm_divider, clock_gen, line_driver, and the top level obelisk_adc |
-| `layout/` | the Magic script that draws cmp_pair, and the script that draws its picture |
+| `layout/` | the Magic scripts that draw cmp_pair and cdac, and the script that draws their pictures |
 | `crossings/` | the configuration of the crossing corners and the script that writes `doc/crossings.md` |
 | `rtl/` | the SAR controller and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model of the macro, with the controller RTL inside |

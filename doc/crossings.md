@@ -24,25 +24,25 @@ The wake from VCM and both top plates at VDD (wake_vdd) also runs at ss_cold and
 | track | input and top switches, arrays, clock_gen, cm_divider |
 | wake_vdd | the whole converter with the controller |
 
-The runs below were made on revision a795f0c of the tree.
+The runs below were made on revision 349cf1f of the tree.
 
 | Run | Figures | Rows |
 |---|---|---|
-| `signoff sim crossings/crossings.toml kick --corner ff_hot_highrc` | shift_lsb=0.026667 | kick_shift, met on the schematic: 0.0266667 LSB (at most 0.1) at ff_hot_highrc |
-| `signoff sim crossings/crossings.toml kick --corner fs` | shift_lsb=0.0033333 | kick_shift, met on the schematic: 0.00333333 LSB (at most 0.1) at fs |
-| `signoff sim crossings/crossings.toml kick --corner sf` | shift_lsb=0.01 | kick_shift, met on the schematic: 0.01 LSB (at most 0.1) at sf |
-| `signoff sim crossings/crossings.toml kick --corner ss_cold_lowrc` | shift_lsb=0.01 | kick_shift, met on the schematic: 0.01 LSB (at most 0.1) at ss_cold_lowrc |
-| `signoff sim crossings/crossings.toml tdec --corner ff_hot_highrc` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5062e-08, edge_b1=3.5066e-08, edge_a3=9.7644e-08, edge_b3=9.7642e-08, tdec_a_rise_ns=0.71142, tdec_b_rise_ns=0.7154, tdec_a_fall_ns=0.79373, tdec_b_fall_ns=0.79116, worst_ns=0.79373 | decision_time, met on the schematic: 0.793726 ns (at most 4) at ff_hot_highrc<br>crossing_decision_time, met on the schematic: 0.793726 ns (at most 4) at ff_hot_highrc |
-| `signoff sim crossings/crossings.toml tdec --corner fs` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5391e-08, edge_b1=3.5397e-08, edge_a3=9.7989e-08, edge_b3=9.7986e-08, tdec_a_rise_ns=1.0408, tdec_b_rise_ns=1.0465, tdec_a_fall_ns=1.1379, tdec_b_fall_ns=1.1356, worst_ns=1.1379 | decision_time, met on the schematic: 1.1379 ns (at most 4) at fs<br>crossing_decision_time, met on the schematic: 1.1379 ns (at most 4) at fs |
-| `signoff sim crossings/crossings.toml tdec --corner sf` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5331e-08, edge_b1=3.5332e-08, edge_a3=9.7913e-08, edge_b3=9.7913e-08, tdec_a_rise_ns=0.9801, tdec_b_rise_ns=0.98165, tdec_a_fall_ns=1.0626, tdec_b_fall_ns=1.0627, worst_ns=1.0627 | decision_time, met on the schematic: 1.06267 ns (at most 4) at sf<br>crossing_decision_time, met on the schematic: 1.06267 ns (at most 4) at sf |
-| `signoff sim crossings/crossings.toml tdec --corner ss_cold_lowrc` | clock1=3.4351e-08, clock3=9.685e-08, edge_a1=3.6148e-08, edge_b1=3.6197e-08, edge_a3=9.8824e-08, edge_b3=9.8786e-08, tdec_a_rise_ns=1.7975, tdec_b_rise_ns=1.8462, tdec_a_fall_ns=1.974, tdec_b_fall_ns=1.935, worst_ns=1.974 | decision_time, met on the schematic: 1.97395 ns (at most 4) at ss_cold_lowrc<br>crossing_decision_time, met on the schematic: 1.97395 ns (at most 4) at ss_cold_lowrc |
-| `signoff sim crossings/crossings.toml track --corner ff_hot_highrc` | drv_off=4.7097e-10, top_close=7.3241e-10, in_close=1.7716e-09, top_open=3.9385e-10, in_open=1.1586e-09, drv_on=1.5399e-09, phase_drv_off_ns=0.47097, phase_top_close_ns=0.7324, phase_in_close_ns=1.7716, phase_top_open_ns=0.39385, phase_in_open_ns=1.1586, phase_drv_on_ns=1.5399, peak_p=1.4455, peak_n=1.355, top_peak_over_v=-0.53455, rise_p0=2.2669e-09, rise_p1=2.4227e-09, rise_p2=2.4443e-09, rise_p3=2.4444e-09, rise_p4=2.4176e-09, rise_p5=2.3293e-09, fall_n0=2.235e-09, fall_n1=2.3427e-09, fall_n2=2.4019e-09, fall_n3=2.4146e-09, fall_n4=2.404e-09, fall_n5=2.32e-09, tau_max_ns=1.1125, tau_min_ns=1.0172, tau_spread_ns=0.095294 and 5 more | track_tau, met on the schematic: 1.11248 ns (at most 8) at ff_hot_highrc<br>track_tau_spread, met on the schematic: 0.0952937 ns (at most 0.7) at ff_hot_highrc<br>track_top_peak, met on the schematic: -0.534545 V (at most 0.3) at ff_hot_highrc<br>track_off_leak, met on the schematic: 0.0110703 uA (at most 1) at ff_hot_highrc |
-| `signoff sim crossings/crossings.toml track --corner fs` | drv_off=5.6123e-10, top_close=9.0745e-10, in_close=2.0969e-09, top_open=4.1931e-10, in_open=1.2726e-09, drv_on=1.7369e-09, phase_drv_off_ns=0.56123, phase_top_close_ns=0.90745, phase_in_close_ns=2.0969, phase_top_open_ns=0.41931, phase_in_open_ns=1.2726, phase_drv_on_ns=1.7369, peak_p=1.1504, peak_n=1.1704, top_peak_over_v=-0.62961, rise_p0=1.9063e-09, rise_p1=2.1034e-09, rise_p2=2.1912e-09, rise_p3=2.2048e-09, rise_p4=2.0985e-09, rise_p5=2.0144e-09, fall_n0=2.0162e-09, fall_n1=2.1006e-09, fall_n2=2.2008e-09, fall_n3=2.2128e-09, fall_n4=2.1384e-09, fall_n5=1.9414e-09, tau_max_ns=1.0071, tau_min_ns=0.8676, tau_spread_ns=0.13949 and 5 more | track_tau, met on the schematic: 1.00709 ns (at most 8) at fs<br>track_tau_spread, met on the schematic: 0.139492 ns (at most 0.7) at fs<br>track_top_peak, met on the schematic: -0.629606 V (at most 0.3) at fs<br>track_off_leak, met on the schematic: 6.8953e-05 uA (at most 1) at fs |
-| `signoff sim crossings/crossings.toml track --corner sf` | drv_off=5.3208e-10, top_close=9.1454e-10, in_close=2.2147e-09, top_open=4.4488e-10, in_open=1.2959e-09, drv_on=1.7864e-09, phase_drv_off_ns=0.53208, phase_top_close_ns=0.91454, phase_in_close_ns=2.2147, phase_top_open_ns=0.44488, phase_in_open_ns=1.2959, phase_drv_on_ns=1.7864, peak_p=1.2437, peak_n=1.2503, top_peak_over_v=-0.54969, rise_p0=1.917e-09, rise_p1=2.0026e-09, rise_p2=2.1796e-09, rise_p3=2.311e-09, rise_p4=2.2258e-09, rise_p5=2.1172e-09, fall_n0=2.0991e-09, fall_n1=2.2057e-09, fall_n2=2.3134e-09, fall_n3=2.2246e-09, fall_n4=2.0168e-09, fall_n5=1.9355e-09, tau_max_ns=1.0529, tau_min_ns=0.87245, tau_spread_ns=0.18043 and 5 more | track_tau, met on the schematic: 1.05288 ns (at most 8) at sf<br>track_tau_spread, met on the schematic: 0.180433 ns (at most 0.7) at sf<br>track_top_peak, met on the schematic: -0.54969 V (at most 0.3) at sf<br>track_off_leak, met on the schematic: 0.000191891 uA (at most 1) at sf |
-| `signoff sim crossings/crossings.toml track --corner ss_cold_lowrc` | drv_off=7.2728e-10, top_close=1.2905e-09, in_close=3.1171e-09, top_open=5.6886e-10, in_open=1.7074e-09, drv_on=2.4238e-09, phase_drv_off_ns=0.72728, phase_top_close_ns=1.2905, phase_in_close_ns=3.1171, phase_top_open_ns=0.56886, phase_in_open_ns=1.7074, phase_drv_on_ns=2.4238, peak_p=1.2007, peak_n=1.2077, top_peak_over_v=-0.41227, rise_p0=1.8083e-09, rise_p1=1.9435e-09, rise_p2=2.3054e-09, rise_p3=2.3733e-09, rise_p4=2.0739e-09, rise_p5=1.9972e-09, fall_n0=2.0474e-09, fall_n1=2.185e-09, fall_n2=2.5639e-09, fall_n3=2.2283e-09, fall_n4=1.9475e-09, fall_n5=1.8615e-09, tau_max_ns=1.1669, tau_min_ns=0.82299, tau_spread_ns=0.34389 and 5 more | track_tau, met on the schematic: 1.16688 ns (at most 8) at ss_cold_lowrc<br>track_tau_spread, met on the schematic: 0.343887 ns (at most 0.7) at ss_cold_lowrc<br>track_top_peak, met on the schematic: -0.412266 V (at most 0.3) at ss_cold_lowrc<br>track_off_leak, met on the schematic: 3.34623e-05 uA (at most 1) at ss_cold_lowrc |
-| `signoff sim crossings/crossings.toml wake_vdd --corner ff_hot_highrc` | vcm_at_sample_v=1.2915, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at ff_hot_highrc |
-| `signoff sim crossings/crossings.toml wake_vdd --corner ff_low` | vcm_at_sample_v=1.014, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at ff_low |
-| `signoff sim crossings/crossings.toml wake_vdd --corner fs` | vcm_at_sample_v=1.132, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at fs |
-| `signoff sim crossings/crossings.toml wake_vdd --corner sf` | vcm_at_sample_v=1.1317, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at sf |
-| `signoff sim crossings/crossings.toml wake_vdd --corner ss_cold` | vcm_at_sample_v=1.0273, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at ss_cold |
-| `signoff sim crossings/crossings.toml wake_vdd --corner ss_cold_lowrc` | vcm_at_sample_v=1.0103, first_valid_us=1.5753 | crossing_wakeup_from_vdd, met on the schematic: 1.57525 us (at most 2) at ss_cold_lowrc |
+| `signoff sim crossings/crossings.toml kick --corner ff_hot_highrc` | shift_lsb=0.046667 | kick_shift, met on the schematic: 0.0466667 LSB (at most 0.1) at ff_hot_highrc |
+| `signoff sim crossings/crossings.toml kick --corner fs` | shift_lsb=0.043333 | kick_shift, met on the schematic: 0.0433333 LSB (at most 0.1) at fs |
+| `signoff sim crossings/crossings.toml kick --corner sf` | shift_lsb=0.053333 | kick_shift, met on the schematic: 0.0533333 LSB (at most 0.1) at sf |
+| `signoff sim crossings/crossings.toml kick --corner ss_cold_lowrc` | shift_lsb=0.06 | kick_shift, met on the schematic: 0.06 LSB (at most 0.1) at ss_cold_lowrc |
+| `signoff sim crossings/crossings.toml tdec --corner ff_hot_highrc` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5062e-08, edge_b1=3.5066e-08, edge_a3=9.7644e-08, edge_b3=9.7641e-08, tdec_a_rise_ns=0.71095, tdec_b_rise_ns=0.71498, tdec_a_fall_ns=0.79344, tdec_b_fall_ns=0.79084, worst_ns=0.79344 | decision_time, met: 0.79344 ns (at most 4) at ff_hot_highrc<br>crossing_decision_time, met: 0.79344 ns (at most 4) at ff_hot_highrc |
+| `signoff sim crossings/crossings.toml tdec --corner fs` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5391e-08, edge_b1=3.5397e-08, edge_a3=9.7988e-08, edge_b3=9.7986e-08, tdec_a_rise_ns=1.0406, tdec_b_rise_ns=1.0462, tdec_a_fall_ns=1.1378, tdec_b_fall_ns=1.1354, worst_ns=1.1378 | decision_time, met: 1.13776 ns (at most 4) at fs<br>crossing_decision_time, met: 1.13776 ns (at most 4) at fs |
+| `signoff sim crossings/crossings.toml tdec --corner sf` | clock1=3.4351e-08, clock3=9.6851e-08, edge_a1=3.5331e-08, edge_b1=3.5332e-08, edge_a3=9.7913e-08, edge_b3=9.7913e-08, tdec_a_rise_ns=0.97996, tdec_b_rise_ns=0.98151, tdec_a_fall_ns=1.0625, tdec_b_fall_ns=1.0625, worst_ns=1.0625 | decision_time, met: 1.06253 ns (at most 4) at sf<br>crossing_decision_time, met: 1.06253 ns (at most 4) at sf |
+| `signoff sim crossings/crossings.toml tdec --corner ss_cold_lowrc` | clock1=3.4351e-08, clock3=9.685e-08, edge_a1=3.6148e-08, edge_b1=3.6197e-08, edge_a3=9.8824e-08, edge_b3=9.8786e-08, tdec_a_rise_ns=1.7975, tdec_b_rise_ns=1.8461, tdec_a_fall_ns=1.9739, tdec_b_fall_ns=1.9351, worst_ns=1.9739 | decision_time, met: 1.97388 ns (at most 4) at ss_cold_lowrc<br>crossing_decision_time, met: 1.97388 ns (at most 4) at ss_cold_lowrc |
+| `signoff sim crossings/crossings.toml track --corner ff_hot_highrc` | drv_off=4.7091e-10, top_close=7.323e-10, in_close=1.7725e-09, top_open=3.9467e-10, in_open=1.1597e-09, drv_on=1.5452e-09, phase_drv_off_ns=0.47091, phase_top_close_ns=0.7323, phase_in_close_ns=1.7725, phase_top_open_ns=0.39467, phase_in_open_ns=1.1597, phase_drv_on_ns=1.5452, peak_p=1.4589, peak_n=1.3658, top_peak_over_v=-0.52109, rise_p0=2.467e-09, rise_p1=2.6186e-09, rise_p2=2.6467e-09, rise_p3=2.6451e-09, rise_p4=2.6152e-09, rise_p5=2.5149e-09, fall_n0=2.4118e-09, fall_n1=2.5265e-09, fall_n2=2.5896e-09, fall_n3=2.6046e-09, fall_n4=2.5952e-09, fall_n5=2.5077e-09, tau_max_ns=1.2046, tau_min_ns=1.0976, tau_spread_ns=0.10694 and 5 more | track_tau, met on the schematic: 1.20458 ns (at most 8) at ff_hot_highrc<br>track_tau_spread, met on the schematic: 0.106941 ns (at most 0.7) at ff_hot_highrc<br>track_top_peak, met on the schematic: -0.521088 V (at most 0.3) at ff_hot_highrc<br>track_off_leak, met on the schematic: 0.0110702 uA (at most 1) at ff_hot_highrc |
+| `signoff sim crossings/crossings.toml track --corner fs` | drv_off=5.6109e-10, top_close=9.0719e-10, in_close=2.0956e-09, top_open=4.1928e-10, in_open=1.2723e-09, drv_on=1.7401e-09, phase_drv_off_ns=0.56109, phase_top_close_ns=0.90719, phase_in_close_ns=2.0956, phase_top_open_ns=0.41928, phase_in_open_ns=1.2723, phase_drv_on_ns=1.7401, peak_p=1.1449, peak_n=1.1657, top_peak_over_v=-0.63433, rise_p0=2.096e-09, rise_p1=2.3e-09, rise_p2=2.3931e-09, rise_p3=2.4098e-09, rise_p4=2.2886e-09, rise_p5=2.2042e-09, fall_n0=2.2056e-09, fall_n1=2.2921e-09, fall_n2=2.406e-09, fall_n3=2.419e-09, fall_n4=2.3375e-09, fall_n5=2.1371e-09, tau_max_ns=1.1009, tau_min_ns=0.95395, tau_spread_ns=0.14697 and 5 more | track_tau, met on the schematic: 1.10092 ns (at most 8) at fs<br>track_tau_spread, met on the schematic: 0.146968 ns (at most 0.7) at fs<br>track_top_peak, met on the schematic: -0.634334 V (at most 0.3) at fs<br>track_off_leak, met on the schematic: 6.89085e-05 uA (at most 1) at fs |
+| `signoff sim crossings/crossings.toml track --corner sf` | drv_off=5.3198e-10, top_close=9.143e-10, in_close=2.2153e-09, top_open=4.4524e-10, in_open=1.2969e-09, drv_on=1.7896e-09, phase_drv_off_ns=0.53198, phase_top_close_ns=0.9143, phase_in_close_ns=2.2153, phase_top_open_ns=0.44524, phase_in_open_ns=1.2969, phase_drv_on_ns=1.7896, peak_p=1.2414, peak_n=1.2477, top_peak_over_v=-0.5523, rise_p0=2.1083e-09, rise_p1=2.2057e-09, rise_p2=2.3927e-09, rise_p3=2.5235e-09, rise_p4=2.4334e-09, rise_p5=2.3079e-09, fall_n0=2.2844e-09, fall_n1=2.4043e-09, fall_n2=2.5231e-09, fall_n3=2.4389e-09, fall_n4=2.2252e-09, fall_n5=2.1291e-09, tau_max_ns=1.1485, tau_min_ns=0.95951, tau_spread_ns=0.18899 and 5 more | track_tau, met on the schematic: 1.14849 ns (at most 8) at sf<br>track_tau_spread, met on the schematic: 0.188987 ns (at most 0.7) at sf<br>track_top_peak, met on the schematic: -0.552304 V (at most 0.3) at sf<br>track_off_leak, met on the schematic: 0.000191848 uA (at most 1) at sf |
+| `signoff sim crossings/crossings.toml track --corner ss_cold_lowrc` | drv_off=7.2711e-10, top_close=1.2901e-09, in_close=3.1017e-09, top_open=5.6903e-10, in_open=1.7082e-09, drv_on=2.4246e-09, phase_drv_off_ns=0.72711, phase_top_close_ns=1.2901, phase_in_close_ns=3.1017, phase_top_open_ns=0.56903, phase_in_open_ns=1.7082, phase_drv_on_ns=2.4246, peak_p=1.2009, peak_n=1.2078, top_peak_over_v=-0.41221, rise_p0=2.0425e-09, rise_p1=2.1842e-09, rise_p2=2.5948e-09, rise_p3=2.6496e-09, rise_p4=2.3141e-09, rise_p5=2.2255e-09, fall_n0=2.2887e-09, fall_n1=2.4334e-09, fall_n2=2.8659e-09, fall_n3=2.5035e-09, fall_n4=2.1935e-09, fall_n5=2.0982e-09, tau_max_ns=1.3043, tau_min_ns=0.92957, tau_spread_ns=0.37474 and 5 more | track_tau, met on the schematic: 1.30431 ns (at most 8) at ss_cold_lowrc<br>track_tau_spread, met on the schematic: 0.374744 ns (at most 0.7) at ss_cold_lowrc<br>track_top_peak, met on the schematic: -0.412206 V (at most 0.3) at ss_cold_lowrc<br>track_off_leak, met on the schematic: 3.35306e-05 uA (at most 1) at ss_cold_lowrc |
+| `signoff sim crossings/crossings.toml wake_vdd --corner ff_hot_highrc` | vcm_at_sample_v=1.299, first_valid_us=1.5788 | crossing_wakeup_from_vdd, met on the schematic: 1.57875 us (at most 2) at ff_hot_highrc |
+| `signoff sim crossings/crossings.toml wake_vdd --corner ff_low` | vcm_at_sample_v=1.0143, first_valid_us=1.5788 | crossing_wakeup_from_vdd, met on the schematic: 1.57875 us (at most 2) at ff_low |
+| `signoff sim crossings/crossings.toml wake_vdd --corner fs` | vcm_at_sample_v=1.1333, first_valid_us=1.5788 | crossing_wakeup_from_vdd, met on the schematic: 1.57875 us (at most 2) at fs |
+| `signoff sim crossings/crossings.toml wake_vdd --corner sf` | vcm_at_sample_v=1.1332, first_valid_us=1.5788 | crossing_wakeup_from_vdd, met on the schematic: 1.57875 us (at most 2) at sf |
+| `signoff sim crossings/crossings.toml wake_vdd --corner ss_cold` | vcm_at_sample_v=1.03, first_valid_us=1.5788 | crossing_wakeup_from_vdd, met on the schematic: 1.57875 us (at most 2) at ss_cold |
+| `signoff sim crossings/crossings.toml wake_vdd --corner ss_cold_lowrc` | vcm_at_sample_v=1.0105, first_valid_us=1.5788 | crossing_wakeup_from_vdd, met on the schematic: 1.57875 us (at most 2) at ss_cold_lowrc |

@@ -153,7 +153,9 @@ core's clock buffers raise the comparator clock 0.62 ns after the clock pin is h
 later than the schematic. Strikes 0.15 ns after that point landed while the precharge devices were
 still on, and two of B's strikes at bits of large overdrive (cycles 3 and 11 of one frame) left DA
 and DB equal. strike8 now strikes 0.3 ns after that point. The strike bench, whose decisions have
-only 20 mV of overdrive, caught both of its strikes at tt and ss_cold with the earlier timing.
+only 20 mV of overdrive, caught both of its strikes at tt and ss_cold with the earlier timing. Both
+timings still struck from the clock pin and so landed in precharge at one corner or another.
+Every strike is now triggered by the struck comparator's own clock (see Strike timing).
 
 **Open input switch leaking 1.8 uA at ff_low.** The first CI run with the ff_low corner failed
 track_off_leak at 1.83 uA against 1 uA. With VDD at 1.62 V the open LVT PMOS of an input switch
@@ -259,3 +261,20 @@ the extraction still matches its schematic.
 controller delivers its DAC word up to 2.76 ns after the clock port at ss_n40C_1v60, and the SDC
 allows 3 ns. The d_cosim output delay is now 3.5 ns, and the flow bench fails when the deck's
 delay is below the routed figure or the SDC's budget.
+
+**The strike benches lost their last frame.** With the controller's outputs 3.5 ns after the
+edge, each frame's word appears 3.4 ns later, and the last frames of strike and strike_regen
+ended exactly on the end of the run, so the decoder counted one frame too few and failed both
+runs. Both runs are now 15 ns longer.
+
+## Strike timing
+
+**Strikes started 33 ps after the clock instead of 50 ps.** The first triggered source kept
+counting once its timer had passed 1 ps, and within one time step that condition had two
+consistent solutions, of which Newton took the latched one. The timer now has no latch, its
+trigger is a tanh step 20 mV wide and its capacitor 1 nF, which gives 50.1 ps at every corner.
+
+**Three early regeneration strikes carried 102.9 fC.** A strike that pulled the output pair back
+together held the peak detector at the trigger level, so the timer ran at about half speed and
+stretched the pulse. The early strike now starts 10 ps after the split reaches 50 mV, and the
+decoder fails a strike whose charge is more than 2 % from 100 fC.
