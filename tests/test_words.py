@@ -23,13 +23,14 @@ def decision(frame, sample, moment):
     return frame.get("cycles", {}).get(cycle, default)
 
 
-def table_for(frames, vref=1.2):
+def table_for(frames, vref=1.2, lag=0.0):
     """A wrdata table of frames given as dicts: vd, code (None: no word), upset, and da, db for every
     cycle or cycles = {cycle: (da, db)}.
 
     Frame k samples at S_k = FIRST_SAMPLE + 16 k T, tracks for two cycles before it, and shows its
-    word from S_k + 14 T, with VALID high for one cycle when it gave one."""
-    samples = [FIRST_SAMPLE + 16 * index * PERIOD for index in range(len(frames))]
+    word from S_k + 14 T, with VALID high for one cycle when it gave one. A lag moves all of this
+    later, as the controller's output delay does."""
+    samples = [FIRST_SAMPLE + lag + 16 * index * PERIOD for index in range(len(frames))]
     stop = samples[-1] + 16 * PERIOD
     times = [index * STEP for index in range(int(stop / STEP) + 1)]
     columns = {name: [] for name in words.COLUMNS}
@@ -253,9 +254,9 @@ def node_table(count, plan, depth=None, skip=(), floating=(), delay=None, scale=
     return table
 
 
-def run_strikes(tmp_path, frames, plan=STRIKE_PLAN, *options, nodes=None, window="0:0.1e-9"):
+def run_strikes(tmp_path, frames, plan=STRIKE_PLAN, *options, nodes=None, window="0:0.1e-9", lag=0.0):
     """Decode a strike run whose nets follow node_table unless nodes is given."""
-    path = write(tmp_path, table_for(frames))
+    path = write(tmp_path, table_for(frames, lag=lag))
     nodes_path = write(tmp_path, nodes or node_table(len(frames), plan or STRIKE_PLAN), "nodes.txt")
     arguments = ["strike", "--frames", str(len(frames)), "--file", str(path), "--nodes", str(nodes_path)]
     if plan is not None:
@@ -292,6 +293,12 @@ def test_strike_caught(tmp_path, capsys):
     assert found["missed"] == 0 and found["err_lsb"] == 0 and found["unstruck_upset"] == 0
     # the unstruck course is at VDD (1 - 0.1 / 0.5) = 1.44 V when the struck net reaches 0 V
     assert found["node_drop_min_v"] == pytest.approx(1.44, abs=0.01)
+
+
+def test_strike_caught_with_the_sample_after_the_controller_delay(tmp_path, capsys):
+    assert run_strikes(tmp_path, strike_frames(), lag=3.75e-9) == 0
+    found = figures(capsys)
+    assert found["missed"] == 0 and found["delay_2_2_dipa_ns"] == pytest.approx(0.05, abs=1e-3)
 
 
 def test_strike_without_flag_is_missed(tmp_path, capsys):

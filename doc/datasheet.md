@@ -148,8 +148,9 @@ in most samples. The offset, not the code, is where the margin shows: the edge r
 nominal circuit within a quarter of an LSB and kick_shift within a tenth. If your application
 needs a smaller offset error, calibrate it out at the chip level.
 
-The planted fault that ties the array's dummy unit to the B0 line takes the SNDR to 43.5 dB at
-every corner, through the weights that the model bench extracts.
+The planted fault that wires the array's dummy unit to the B1 line takes the SNDR to 43.4 dB at
+tt (`signoff sim signoff/obelisk.toml model --corner tt` on a patched copy of revision 349cf1f),
+through the weights that the model bench extracts.
 
 ## Linearity and spectrum
 
@@ -176,11 +177,21 @@ noise, so the SNDR is close to that of an ideal 8-bit converter.
 
 ![cmp_pair layout](cmp_pair_layout.png)
 
-The comparator pair is the drawn part of the macro, 35.3 x 36.8 um. Comparator B is the mirror
-image of A about the centre line, where TOPP and TOPN cross, and each comparator sits in its own
-guard rings with its strike-sensitive nodes at least 10 um from the other's, so that one ion track
-can not upset both. The picture was drawn by `make layout-png` (layout/plot_layout.py) from the
-GDS of `layout/cmp_pair.tcl` at revision 778136b, and the script has not changed since.
+The comparator pair is 35.3 x 36.8 um. Comparator B is the mirror image of A about the centre
+line, where TOPP and TOPN cross, and each comparator sits in its own guard rings with its
+strike-sensitive nodes at least 10 um from the other's, so that one ion track can not upset both.
+The picture was drawn by `make layout-png` (layout/plot_layout.py) from the GDS of
+`layout/cmp_pair.tcl` at revision ee4e3e5.
+
+## Capacitor array layout
+
+![cdac layout](cdac_layout.png)
+
+Each side's array is 71.2 x 75.2 um. Its 255 bit units and the dummy are 2 x 2 um MIM units on a
+16 x 16 grid, with every bit's centroid on the array's centre, inside a ring of units that form
+the 0.8 pF attenuation capacitor. The bottom plates are strapped on metal 2 under the plates, so
+no bottom-plate wire runs beside a top plate on metal 3. The picture was drawn by `make
+layout-png` from the GDS of `layout/cdac.tcl` at revision adf7491.
 
 ## Real-number model
 
@@ -212,8 +223,21 @@ bit, as in the transistor circuit.
 ## Controller implementation
 
 The controller (`rtl/sar_controller.sv`) goes through the PDK's standard OpenROAD flow on the
-sky130hd cells with `flow/run.sh`, which is the `flow` bench. The flow repairs at the slow
-(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and the routed block is timed
-at each corner alone with a 5 % derate. DA and DB are constrained to arrive 4 ns after the
-falling CLK edge, the decision-time limit, and the DAC word, TRACK and CMP_EN to leave within
-3 ns of the rising edge, so that the drivers settle in the 12 ns left of the high half-cycle.
+sky130hd cells with `flow/run.sh`, which is the `flow` bench. The flow repairs at ss_n40C_1v60
+and ff_n40C_1v95, and the routed block is then timed alone at each of ss_n40C_1v60,
+ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5 % derate. At 1.60 V the cells are slower
+at -40 C than at 100 C, so setup is timed at both temperature ends, and hold is timed at both
+ends at 1.95 V. DA and DB are constrained to arrive 4 ns after the falling CLK edge, the
+decision-time limit, and the DAC word, TRACK and CMP_EN to leave within 3 ns of the rising
+edge, so that the drivers settle in the 12 ns left of the high half-cycle.
+
+The kit has no Liberty view above 100 C, so the range from 100 C to 125 C is not timed on the
+controller. The setup paths at 1.60 V are slower at -40 C than at 100 C, so the upper end of the
+range is not the setup corner, and the setup slack at ss_100C_1v60 stays above the worst one by
+the margin given in the characteristics table. Hold at 125 C rests on the two fast views, whose
+worst slacks differ by less than 0.02 ns.
+
+The transistor benches run the controller in d_cosim with its outputs 3.5 ns after the clock
+edge. The flow prints the delay from the clock port to each analog output of the routed block at
+ss_n40C_1v60, clock tree included, and the controller_output_delay row fails when the benches'
+delay is shorter than that figure or than the SDC's 3 ns.
