@@ -150,3 +150,183 @@ def test_histogram_finds_a_missing_code_and_its_wide_neighbour():
     assert found["dnl_min"] == pytest.approx(-1)
     assert found["dnl_max"] == pytest.approx(1)
     assert found["inl_max"] == pytest.approx(1)
+
+
+def floating_table(weights_p, weights_n, vref=1.2):
+    """Plate steps of trip.sp for given weights, dummy first, the P bottoms rising and the N bottoms falling."""
+    times = np.arange(0, 225e-9, 0.5e-9)
+    table = {"time": times}
+    plate_p = np.full(len(times), 0.9)
+    plate_n = np.full(len(times), 0.9)
+    for order, bit in enumerate(measure.WEIGHT_ORDER):
+        step = measure.TRIP_FIRST_STEP + order * measure.TRIP_STEP
+        moved = (times >= step).astype(float)
+        name = "d" if bit == measure.BITS else bit
+        table[f"v(xp.b{name})"] = vref * moved
+        table[f"v(xn.b{name})"] = vref * (1 - moved)
+        plate_p = plate_p + weights_p[bit] * vref * moved
+        plate_n = plate_n - weights_n[bit] * vref * moved
+    table["v(topp)"] = plate_p
+    table["v(topn)"] = plate_n
+    return table
+
+
+def test_floating_weights_of_both_sides():
+    weights_p = [0.0027 * 2 ** bit for bit in range(8)] + [0.0027]
+    weights_n = [0.0026 * 2 ** bit for bit in range(8)] + [0.0031]
+    found = measure.floating_weights(floating_table(weights_p, weights_n))
+    for bit in range(9):
+        assert found[f"weight_p{bit}"] == pytest.approx(weights_p[bit], rel=1e-6)
+        assert found[f"weight_n{bit}"] == pytest.approx(weights_n[bit], rel=1e-6)
+
+
+def test_floating_weights_refuse_a_plate_that_moves_against_its_bit_or_a_still_bottom():
+    weights = [0.0027 * 2 ** bit for bit in range(8)] + [0.0027]
+    table = floating_table(weights, weights)
+    table["v(topp)"] = 1.8 - table["v(topp)"]
+    with pytest.raises(measure.MeasureError):
+        measure.floating_weights(table)
+    table = floating_table(weights, weights)
+    table["v(xn.b3)"] = np.full(len(table["time"]), 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.floating_weights(table)
+    with pytest.raises(measure.MeasureError):
+        measure.floating_weights(measure.read_wrdata(CASES / "trip_short.dat"))
+
+
+def test_drawn_values_of_the_show_command():
+    found = measure.drawn_values((CASES / "show_converter.txt").read_text())
+    assert [value for name, value in found["capacitance"]] == ["1e-14", "9.25737e-15", "9.26108e-15",
+                                                               "9.24411e-15", "1.5e-14"]
+    assert found["delvto"][1] == ("m.xadc.xcmp.msky130_", "-0.00211837")
+    assert found["resistance"] == [("r.xadc.xcm.xr1.xr1.r", "13004.2")]
+
+
+def test_same_draws_holds_the_order_and_every_value():
+    converter = measure.drawn_values((CASES / "show_converter.txt").read_text())
+    assert measure.same_draws(converter, measure.drawn_values((CASES / "show_fixture.txt").read_text())) == 6
+    for name in ("show_swapped.txt", "show_redrawn.txt"):
+        with pytest.raises(measure.MeasureError):
+            measure.same_draws(converter, measure.drawn_values((CASES / name).read_text()))
+    with pytest.raises(measure.MeasureError):
+        measure.same_draws(converter, {})
+    with pytest.raises(measure.MeasureError):
+        measure.drawn_values("     device   c.x1   c.x2\n      model   C   C\n")
+
+
+def test_corner_turns_mismatch_off_once():
+    corner = object.__new__(bench.Corner)
+    corner.header = "* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n"
+    assert corner.mismatch
+    nominal = corner.without_mismatch()
+    assert ".param MC_MM_SWITCH=0\n" in nominal.header and not nominal.mismatch
+    assert ".param MC_PR_SWITCH=0" in nominal.header
+    assert corner.mismatch
+    corner.header = "* tt\n.param MC_PR_SWITCH=1\n"
+    with pytest.raises(bench.BenchError):
+        corner.without_mismatch()
+
+
+def read_params(path):
+    return {name: float(value) for name, value in (line.split() for line in Path(path).read_text().split("\n")
+                                                     if line.strip())}
+
+
+def test_mid_scale_difference_is_the_plates_at_word_128():
+    params = read_params(ROOT / "tests/cases/ideal_model.params")
+    lsb = 2 * 1.2 / 256
+    attenuation = sum(params[f"weight_p{bit}"] for bit in range(9))
+    assert bench.mid_scale_difference(params, 0.0, 1.8, 1.2) == pytest.approx(0, abs=1e-12)
+    assert bench.mid_scale_difference(params, lsb, 1.8, 1.2) == pytest.approx(-attenuation * lsb)
+    assert bench.mid_scale_difference(params, -2 * lsb, 1.62, 1.2) == pytest.approx(2 * attenuation * lsb)
+
+
+def circuit_frames(levels, words_seen):
+    return [bench.words.Frame(sample=0.0, vd=level, lsb=2 * 1.2 / 256, word=word) for level, word in
+            zip(levels, words_seen)]
+
+
+def test_compare_counts_differing_codes_and_missing_words():
+    levels = bench.STIMULI["edges_outer"][1]
+    model = [(index, level, code, 1, 0) for index, (level, code) in
+             enumerate(zip(levels, [255, 0, 254, 1, 128, 127]))]
+    assert bench.compare(model, circuit_frames(levels, [255, 0, 254, 1, 128, 127]), 1.2) == {
+        "model_diff_codes": 0, "max_lsb": 0}
+    assert bench.compare(model, circuit_frames(levels, [255, 0, 253, 1, 129, 127]), 1.2) == {
+        "model_diff_codes": 2, "max_lsb": 1}
+    assert bench.compare(model, circuit_frames(levels, [255, None, 254, 1, 128, 127]), 1.2) == {
+        "model_diff_codes": 1, "max_lsb": bench.words.NO_WORD_LSB}
+    silent = [frame[:3] + (0, 1) if frame[0] == 0 else frame for frame in model]
+    assert bench.compare(silent, circuit_frames(levels, [255, 0, 254, 1, 128, 127]), 1.2)["model_diff_codes"] == 1
+
+
+def test_compare_refuses_other_inputs_or_frame_counts():
+    levels = bench.STIMULI["edges_inner"][1]
+    model = [(index, level, 128, 1, 0) for index, level in enumerate(levels)]
+    with pytest.raises(bench.BenchError):
+        bench.compare(model[:5], circuit_frames(levels, [128] * 6), 1.2)
+    shifted = [level + 0.001 if index == 3 else level for index, level in enumerate(levels)]
+    with pytest.raises(bench.BenchError):
+        bench.compare(model, circuit_frames(shifted, [128] * 6), 1.2)
+
+
+def run_levels(tmp_path, params, levels):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is missing")
+    binary = tmp_path / "model_tb.vvp"
+    if not binary.exists():
+        subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(binary)]
+                       + [str(source) for source in bench.MODEL_SOURCES], check=True)
+    (tmp_path / "levels.txt").write_text("".join(f"{level:.9g}\n" for level in levels))
+    out = tmp_path / "frames.txt"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+obelisk_params={params}", "+stimulus=levels",
+                             f"+levels={tmp_path / 'levels.txt'}", f"+out={out}"],
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0 and "FATAL" not in result.stdout, result.stdout + result.stderr
+    return bench.read_frames(out)
+
+
+@pytest.mark.parametrize("stimulus", ["edges_outer", "edges_inner"])
+def test_a_trip_point_one_lsb_off_makes_codes_differ(tmp_path, stimulus):
+    levels = bench.STIMULI[stimulus][1]
+    circuit = circuit_frames(levels, [bench.ideal_code(level, 1.2) for level in levels])
+    ideal = ROOT / "tests/cases/ideal_model.params"
+    assert bench.compare(run_levels(tmp_path, ideal, levels), circuit, 1.2)["model_diff_codes"] == 0
+
+    params = read_params(ideal)
+    lsb_at_plates = 2 * 1.2 / 256 * sum(params[f"weight_p{bit}"] for bit in range(9))
+    for shift in (1, -1):
+        moved = dict(params, trip_a=shift * lsb_at_plates, trip_b=shift * lsb_at_plates)
+        path = tmp_path / f"moved_{shift}.params"
+        path.write_text("".join(f"{name} {value:.9g}\n" for name, value in moved.items()))
+        differing = bench.compare(run_levels(tmp_path, path, levels), circuit, 1.2)["model_diff_codes"]
+        print(f"{stimulus}: trip points {shift:+d} LSB of input, {differing} codes differ")
+        assert differing >= 3
+
+
+def test_levels_stimulus_refuses_a_garbled_file(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is missing")
+    binary = tmp_path / "model_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(binary)]
+                   + [str(source) for source in bench.MODEL_SOURCES], check=True)
+    (tmp_path / "levels.txt").write_text("0.1\nhalf\n")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+obelisk_params={ROOT / 'tests/cases/ideal_model.params'}",
+                             "+stimulus=levels", f"+levels={tmp_path / 'levels.txt'}", f"+out={tmp_path / 'f.txt'}"],
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert "unreadable line" in result.stdout + result.stderr
+
+
+def test_transistor_figures_are_printed_once():
+    circuit = object.__new__(bench.Transistors)
+    circuit.log = "top_leak_na = 1.590000e+00\ntop_headroom_v = 2.600000e-01\n"
+    assert circuit.printed("top_leak_na") == pytest.approx(1.59)
+    assert circuit.printed("top_headroom_v") == pytest.approx(0.26)
+    circuit.log = "top_leak_na = 1.590000e+00\ntop_leak_na = 2.0\n"
+    with pytest.raises(bench.BenchError):
+        circuit.printed("top_leak_na")
+    circuit.log = "top_leak_na = nothing\n"
+    with pytest.raises(bench.BenchError):
+        circuit.printed("top_leak_na")
+    with pytest.raises(bench.BenchError):
+        circuit.printed("top_headroom_v")

@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import copy
 import os
 import re
 import subprocess
@@ -15,6 +16,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+from measure import BITS  # noqa: E402
 import words  # noqa: E402
 
 MODEL_SOURCES = [HERE / "model_tb.sv", ROOT / "model/obelisk_adc_model.sv", ROOT / "rtl/sar_controller.sv"]
@@ -22,6 +24,17 @@ SINE_FRAMES, SINE_CYCLES, SINE_LEVEL_DBFS = 2048, 1021, -0.5
 RAMP_FRAMES, RAMP_SPAN = 20480, 1.02        # about 78 hits a code
 SLOW_RAMP_FRAMES, SLOW_RAMP_SPAN = 8192, 1.0
 NGSPICE_LIMIT_S = 900
+FRAMES = 6
+MID_SCALE = 128
+SHOW_DRAWN = ["show c : capacitance", "show m : delvto", "show r : resistance"]
+
+# Transistor decks and their input levels (vd at the pins), a frame each
+STIMULI = {
+    "conv6": ("benches/conv6.sp", [-1.10, -0.66, -0.22, 0.22, 0.66, 1.10]),
+    "edges_outer": ("benches/edges_outer.sp", [1.1929688, -1.1929688, 1.1882812, -1.1882812, 0.00234375, -0.00234375]),
+    "edges_inner": ("benches/edges_inner.sp", [0.6023438, -0.6023438, 0.5976562, -0.5976562, 0.3023438, 0.2976562]),
+}
+LEVEL_TOLERANCE_LSB = 0.05
 MODEL_LIMIT_S = 900
 
 
@@ -44,6 +57,19 @@ class Corner:
         except (KeyError, ValueError, OSError) as error:
             raise BenchError(f"the corner is not set: {error}") from None
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    @property
+    def mismatch(self):
+        return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", self.header, re.MULTILINE | re.IGNORECASE) is not None
+
+    def without_mismatch(self):
+        """The same corner with the kit's mismatch switched off."""
+        nominal = copy.copy(self)
+        nominal.header, count = re.subn(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)1\s*$", r"\g<1>0", self.header,
+                                        flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise BenchError("the corner's header sets no mismatch switch to turn off")
+        return nominal
 
 
 def expand(path):
@@ -97,7 +123,16 @@ def ngspice(corner, name, text):
     return text
 
 
-def trip_points(corner):
+def with_drawn_values(text):
+    """The deck with every capacitor, transistor and resistor value listed after its last analysis."""
+    end = text.rfind("\n.endc")
+    if end < 0:
+        raise BenchError("the deck has no control section to list its drawn values in")
+    return text[:end] + "\n" + "\n".join(SHOW_DRAWN) + text[end:]
+
+
+def delay_trip_points(corner):
+    """Trip points of the comparator pair with its inputs driven, where the delay fixture of blocks.sp decides."""
     log = ngspice(corner, "offset", compose(corner, ROOT / "benches/offset.sp"))
     found = re.search(r"trip point A (\S+) V, B (\S+) V", log)
     if not found:
@@ -105,17 +140,56 @@ def trip_points(corner):
     return float(found[1]), float(found[2])
 
 
-def block_parameters(corner):
-    """Every parameter of the model, from the block runs at this corner."""
-    trip_a, trip_b = trip_points(corner)
-    print(f"model: trip points A {trip_a * 1e3:.3f} mV, B {trip_b * 1e3:.3f} mV", flush=True)
+class Floating:
+    """Trip points (vd at the pins) and plate steps from trip.sp, with the top plates floating."""
 
-    log = ngspice(corner, "blocks", compose(corner, HERE / "blocks.sp", {"trip_a": trip_a, "trip_b": trip_b}))
+    def __init__(self, corner, name="trip", probes=None, drawn=False):
+        text = compose(corner, HERE / "trip.sp", None if probes is None else {"probes": probes})
+        self.log = ngspice(corner, name, with_drawn_values(text) if drawn else text)
+        if "trip: weights written" not in self.log:
+            raise BenchError(f"trip.sp wrote no plate steps; see {name}.log")
+        self.trip_a = self.trip_b = None
+        if probes != 0:
+            found = re.search(r"trip point A (\S+) V, B (\S+) V at the pins after (\d+) probes", self.log)
+            if not found:
+                raise BenchError(f"the floating-plate search gave no trip points; see {name}.log")
+            self.trip_a, self.trip_b = float(found[1]), float(found[2])
+            print(f"model: floating plates, A trips at {self.trip_a * 1e3:+.4f} mV and B at "
+                  f"{self.trip_b * 1e3:+.4f} mV at the pins ({found[3]} probes)", flush=True)
+        self.weights = measure.floating_weights(measure.read_wrdata(corner.folder / "trip_weights.dat"))
+
+
+def mid_scale_difference(params, vd, vdd, vref):
+    """TOPP - TOPN of the model at the MSB decision (word 128) for an input vd sampled in full."""
+    sample_p, sample_n = vdd / 2 + vd / 2, vdd / 2 - vd / 2
+    top_p = params[f"weight_p{BITS}"] * (0.0 - sample_p)
+    top_n = params[f"weight_n{BITS}"] * (vref - sample_n)
+    for bit in range(BITS):
+        high = bool(MID_SCALE >> bit & 1)
+        top_p += params[f"weight_p{bit}"] * ((vref if high else 0.0) - sample_p)
+        top_n += params[f"weight_n{bit}"] * ((0.0 if high else vref) - sample_n)
+    return top_p - top_n
+
+
+def refer_trip_points(params, floating, corner):
+    """Trip points of the model: its own plate difference at the inputs where the transistors flip."""
+    params["trip_a"] = mid_scale_difference(params, floating.trip_a, corner.vdd, corner.vref)
+    params["trip_b"] = mid_scale_difference(params, floating.trip_b, corner.vdd, corner.vref)
+    print(f"model: trip points A {params['trip_a'] * 1e3:+.4f} mV, B {params['trip_b'] * 1e3:+.4f} mV "
+          "at the plates of the model", flush=True)
+
+
+def block_parameters(corner):
+    """Every parameter of the model but the trip points, from the block runs at this corner."""
+    delay_a, delay_b = delay_trip_points(corner)
+    print(f"model: driven trip points A {delay_a * 1e3:.3f} mV, B {delay_b * 1e3:.3f} mV for the delay fixture",
+          flush=True)
+
+    log = ngspice(corner, "blocks", compose(corner, HERE / "blocks.sp", {"trip_a": delay_a, "trip_b": delay_b}))
     if "blocks: waveforms written" not in log:
         raise BenchError("blocks.sp wrote no waveforms; see blocks.log")
     table = measure.read_wrdata(corner.folder / "blocks.dat")
-    params = {"vcm_ratio": measure.vcm_ratio(table), "temperature_k": corner.temp + 273.15,
-              "trip_a": trip_a, "trip_b": trip_b}
+    params = {"vcm_ratio": measure.vcm_ratio(table), "temperature_k": corner.temp + 273.15}
     params.update(measure.weights(table))
     params.update(measure.capacitances(table))
     delays = measure.decisions(table, corner.vdd)
@@ -139,6 +213,42 @@ def block_parameters(corner):
         print(f"model: comparator {side.upper()} integrates for {integration[side] * 1e9:.2f} ns, "
               f"noise {params[f'noise_{side}'] * 1e6:.0f} uV rms (estimate from .noise)", flush=True)
     return params
+
+
+def model_parameters(corner, pool=None):
+    """Block runs at the corner, with the floating-plate search on the pool's thread if one is free."""
+    if pool is None:
+        floating = Floating(corner)
+        params = block_parameters(corner)
+    else:
+        search = pool.submit(Floating, corner)
+        params = block_parameters(corner)
+        floating = search.result()
+    refer_trip_points(params, floating, corner)
+    return params
+
+
+def sample_parameters(corner):
+    """Parameters of one mismatch sample of the converter.
+
+    The block decks expand other instances than the converter, so with the same seed they draw
+    another sample. trip.sp expands the converter's blocks in its order and draws its values,
+    which same_draws checks. Its trip points are the sample's. The sample's weights are the bare
+    weights of the nominal blocks, each scaled by the ratio of its floating step in the sample to
+    that in a nominal run, which takes out the plates' nonlinear capacitance. Delays, tracking,
+    VCM and noise come from nominal block runs, because no block deck draws the converter's values.
+    """
+    nominal = corner.without_mismatch()
+    floating = Floating(corner, drawn=True)
+    nominal_steps = Floating(nominal, "trip_nominal", 0)
+    params = block_parameters(nominal)
+    for name, bare in list(params.items()):
+        if name.startswith("weight_"):
+            if nominal_steps.weights[name] <= 0:
+                raise BenchError(f"{name} does not move the floating plate in the nominal run")
+            params[name] = bare * floating.weights[name] / nominal_steps.weights[name]
+    refer_trip_points(params, floating, corner)
+    return params, floating
 
 
 def track_levels(corner):
@@ -213,28 +323,66 @@ def sndr(corner, params_path):
     return figures
 
 
-def transistor_conv6(corner):
-    """The six conversions of benches/conv6.sp on transistors, as words.py reads them."""
-    ngspice(corner, "conv6", compose(corner, ROOT / "benches/conv6.sp"))
-    seen = words.frames(words.read_table(corner.folder / "words.txt"), measure.PERIOD)
-    words.expect_frames(seen, 6)
-    return seen
+class Transistors:
+    """One transistor run of a stimulus deck, its words as words.py reads them, and its log."""
+
+    def __init__(self, corner, stimulus, drawn=False):
+        deck, self.levels = STIMULI[stimulus]
+        text = compose(corner, ROOT / deck)
+        self.log = ngspice(corner, stimulus, with_drawn_values(text) if drawn else text)
+        self.frames = words.frames(words.read_table(corner.folder / "words.txt"), measure.PERIOD)
+        words.expect_frames(self.frames, len(self.levels))
+
+    def printed(self, name):
+        """A figure that the deck printed, as ngspice's print writes it."""
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", self.log, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"the transistor run printed {name} {len(found)} times, not once")
+        try:
+            return float(found[0])
+        except ValueError:
+            raise BenchError(f"the transistor run printed {name} = {found[0]}") from None
 
 
-def agreement(corner, params_path, seen):
-    frames = run_model(corner, params_path, "conv6", "conv6_model.txt", len(seen))
-    worst = 0
-    for frame, circuit in zip(frames, seen):
+def write_levels(corner, levels, name):
+    path = corner.folder / name
+    path.write_text("".join(f"{level:.9g}\n" for level in levels))
+    return path
+
+
+def compare(model_frames, circuit_frames, vref):
+    """Codes that differ between the model and the transistors, frame for frame, and the worst difference.
+
+    A frame without a word differs from one with a word by words.NO_WORD_LSB. Both runs must have
+    converted the same inputs.
+    """
+    if len(model_frames) != len(circuit_frames):
+        raise BenchError(f"the model gave {len(model_frames)} frames and the transistors {len(circuit_frames)}")
+    lsb = 2 * vref / 256
+    differing, worst = 0, 0
+    for frame, circuit in zip(model_frames, circuit_frames):
+        if abs(frame[1] - circuit.vd) > LEVEL_TOLERANCE_LSB * lsb:
+            raise BenchError(f"frame {frame[0]}: the model converted {frame[1]:+.6f} V and the transistors "
+                             f"{circuit.vd:+.6f} V")
         model_word = frame[2] if frame[3] else None
         if model_word is None or circuit.word is None:
             error = words.NO_WORD_LSB if model_word != circuit.word else 0
         else:
             error = abs(model_word - circuit.word)
-        circuit_word = "none" if circuit.word is None else circuit.word
-        print(f"model: frame {frame[0]} at {frame[1]:+.4f} V, transistors {circuit_word}, "
-              f"model {'none' if model_word is None else model_word}, ideal {ideal_code(frame[1], corner.vref)}")
+        differing += error != 0
         worst = max(worst, error)
-    return {"max_lsb": worst}
+        print(f"model: frame {frame[0]} at {frame[1]:+.6f} V, transistors "
+              f"{'none' if circuit.word is None else circuit.word}, model "
+              f"{'none' if model_word is None else model_word}, ideal {ideal_code(frame[1], vref)}"
+              f"{'' if error == 0 else ', differs'}")
+    return {"model_diff_codes": differing, "max_lsb": worst}
+
+
+def agreement(corner, params_path, circuit, stimulus):
+    levels = write_levels(corner, circuit.levels, f"{stimulus}.levels")
+    frames = run_model(corner, params_path, "levels", f"{stimulus}_model.txt", len(circuit.levels),
+                       levels=levels.name)
+    return compare(frames, circuit.frames, corner.vref)
 
 
 def linearity(corner, params_path):
@@ -261,28 +409,48 @@ def upsets(corner, params, params_path):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Run the model bench at the corner that signoff sets.")
-    parser.add_argument("mode", choices=["sndr", "agree", "ramp", "upset"])
+    parser.add_argument("mode", choices=["sndr", "agree", "edges_outer", "edges_inner", "conv6_mismatch", "ramp",
+                                         "upset"])
     options = parser.parse_args(arguments)
     try:
         corner = Corner()
         print(f"model: corner {corner.name}, VDD {corner.vdd} V, {corner.temp} C", flush=True)
-        if options.mode == "agree":
-            # The transistor run is the long one, so the block runs go beside it.
-            with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-                circuit = pool.submit(transistor_conv6, corner)
-                params = block_parameters(corner)
-                seen = circuit.result()
-        else:
-            params = block_parameters(corner)
+        sample = options.mode == "conv6_mismatch"
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            if options.mode in ("sndr", "ramp", "upset"):
+                params = model_parameters(corner, pool)
+            else:
+                # The transistor run is the long one, so the block runs go beside it.
+                stimulus = {"agree": "conv6", "conv6_mismatch": "conv6"}.get(options.mode, options.mode)
+                if sample and not corner.mismatch:
+                    raise BenchError("conv6_mismatch runs only on mismatch samples")
+                running = pool.submit(Transistors, corner, stimulus, sample)
+                if sample:
+                    params, floating = sample_parameters(corner)
+                else:
+                    params = model_parameters(corner)
+                circuit = running.result()
+        if sample:
+            checked = measure.same_draws(measure.drawn_values(circuit.log), measure.drawn_values(floating.log))
+            print(f"model: the {checked} drawn values of trip.sp's devices are the converter's", flush=True)
+
         params_path = write_parameters(corner, params)
         if options.mode == "sndr":
             figures = sndr(corner, params_path)
-        elif options.mode == "agree":
-            figures = agreement(corner, params_path, seen)
         elif options.mode == "ramp":
             figures = linearity(corner, params_path)
-        else:
+        elif options.mode == "upset":
             figures = upsets(corner, params, params_path)
+        else:
+            words.show(circuit.frames)
+            figures = words.conversion(circuit.frames, len(circuit.levels))
+            if options.mode == "edges_outer":
+                figures["top_leak_na"] = circuit.printed("top_leak_na")
+                figures["top_headroom_v"] = circuit.printed("top_headroom_v")
+            agreed = agreement(corner, params_path, circuit, stimulus)
+            if options.mode == "agree":
+                figures = {"max_lsb": agreed["max_lsb"]}
+            figures["model_diff_codes"] = agreed["model_diff_codes"]
     except (BenchError, measure.MeasureError, words.RunError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -17,6 +17,13 @@ CHARGE_WINDOW = (4e-9, 15e-9)
 WEIGHT_FLOOR = 1e-4
 MIN_ATTENUATION = 0.1
 
+# trip.sp: with the top plates floating, the dummy and then B7 to B0 are inverted every 20 ns from 40 ns
+TRIP_FIRST_STEP = 40e-9
+TRIP_STEP = 20e-9
+TRIP_BEFORE = 0.5e-9
+TRIP_AFTER = 19e-9
+TRIP_MIN_SWING = 0.5
+
 # blocks.sp: CLK falls through 50 % at 2.9 ns + k 31.25 ns. Comparator A decides in cycles 1 to 8,
 # B in cycles 10 to 17, each pair of cycles at one overdrive, first above its trip point, then below.
 CLOCK_FALL = 2.9e-9
@@ -103,6 +110,73 @@ def weights(table):
         if sum(found[f"weight_{side}{bit}"] for bit in WEIGHT_ORDER) < MIN_ATTENUATION:
             raise MeasureError(f"top plate {side} moves by less than {MIN_ATTENUATION} of its bottom plates")
     return found
+
+
+def floating_weights(table):
+    """Top-plate volts per bottom-plate volt of each bit, from the steps of trip.sp with the plates floating.
+
+    These hold the comparator's and switches' nonlinear capacitance at every plate voltage that the
+    steps pass, so they serve as ratios between two runs of the same deck, not as weights.
+    """
+    times = column(table, "time")
+    found = {}
+    for side in "pn":
+        plate = column(table, f"v(top{side})")
+        for order, bit in enumerate(WEIGHT_ORDER):
+            bottom = column(table, f"v(x{side}.b{'d' if bit == BITS else bit})")
+            step = TRIP_FIRST_STEP + order * TRIP_STEP
+            swing = value_at(times, bottom, step + TRIP_AFTER) - value_at(times, bottom, step - TRIP_BEFORE)
+            if abs(swing) < TRIP_MIN_SWING:
+                raise MeasureError(f"bottom plate {side} of bit {bit} moved by {swing:.3f} V")
+            moved = value_at(times, plate, step + TRIP_AFTER) - value_at(times, plate, step - TRIP_BEFORE)
+            if moved / swing < -WEIGHT_FLOOR:
+                raise MeasureError(f"top plate {side} moved against bit {bit}")
+            found[f"weight_{side}{bit}"] = max(moved / swing, 0.0)
+    return found
+
+
+def drawn_values(text):
+    """Each device parameter that ngspice's show command listed, as (device, value) in the listed order."""
+    lines = text.split("\n")
+    found = {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0] != "device":
+            continue
+        names = fields[1:]
+        for following in lines[index + 1:index + 4]:
+            values = following.split()
+            if values and values[0] not in ("device", "model") and len(values) == len(names) + 1:
+                found.setdefault(values[0], []).extend(zip(names, values[1:]))
+                break
+        else:
+            raise MeasureError(f"a device list of show has no values after line {index + 1}")
+    return found
+
+
+def same_draws(converter, fixture, parameters=("capacitance", "delvto", "resistance")):
+    """Check that every device inside a subcircuit of the fixture drew its value in the converter too.
+
+    show lists devices in reverse order of expansion, so the fixture's values must appear in the
+    converter's list in the same order. Values of six digits that a mismatch draw gives are found
+    only where the two decks drew the same numbers for the same devices. Returns the values checked.
+    """
+    checked = 0
+    for parameter in parameters:
+        ours = [value for name, value in fixture.get(parameter, []) if "." in name]
+        theirs = [value for name, value in converter.get(parameter, [])]
+        if not ours:
+            raise MeasureError(f"the fixture lists no {parameter}")
+        position = 0
+        for value in ours:
+            while position < len(theirs) and theirs[position] != value:
+                position += 1
+            if position == len(theirs):
+                raise MeasureError(f"a {parameter} of {value} in the fixture is not in the converter's run "
+                                   f"in the same order, so the two drew different samples")
+            position += 1
+        checked += len(ours)
+    return checked
 
 
 def capacitances(table):

@@ -8,9 +8,10 @@ module model_tb;
   localparam real FULL_SCALE = 1.2;
 
   // Stimulus, from plusargs
-  // +stimulus=conv6|sine|ramp, +frames=N, +cycles=N (sine), +level_dbfs=X (sine), +span=X (ramp,
-  // share of full scale), +out=FILE, +vdd=X, +vref=X; the model takes +obelisk_params and +obelisk_seed
-  string stimulus, out_name;
+  // +stimulus=conv6|levels|sine|ramp, +frames=N, +levels=FILE (one vd a line), +cycles=N (sine),
+  // +level_dbfs=X (sine), +span=X (ramp, share of full scale), +out=FILE, +vdd=X, +vref=X; the model
+  // takes +obelisk_params and +obelisk_seed
+  string stimulus, out_name, levels_name;
   int    frames, cycles, out_file;
   real   level_dbfs, span, vdd_level, vref_level;
 
@@ -24,23 +25,24 @@ module model_tb;
   );
 
   // Differential input about VDD/2
-  // The six levels of the transistor bench change a cycle after each sample, as there.
+  // A level a frame, changed a cycle after each sample as in the transistor benches
   real conv6_levels [0:5] = '{-1.10, -0.66, -0.22, 0.22, 0.66, 1.10};
+  real levels [$];
   localparam real FIRST_CHANGE = 1328.125;
   localparam real FIRST_SAMPLE = 1287.5;
   localparam real FRAME = 16 * PERIOD;
 
-  localparam int CONV6 = 0, SINE = 1, RAMP = 2;
+  localparam int LEVELS = 0, SINE = 1, RAMP = 2;
   int shape;
 
   function automatic real differential(input real now);
     int  step;
     real amplitude;
     case (shape)
-      CONV6: begin
+      LEVELS: begin
         step = now < FIRST_CHANGE ? 0 : int'($floor((now - FIRST_CHANGE) / FRAME)) + 1;
-        if (step > 5) step = 5;
-        return conv6_levels[step];
+        if (step > levels.size() - 1) step = levels.size() - 1;
+        return levels[step];
       end
       SINE: begin
         amplitude = FULL_SCALE * $pow(10.0, level_dbfs / 20.0);
@@ -94,6 +96,22 @@ module model_tb;
     end
   end
 
+  // Read one level a line from +levels
+  task automatic read_levels();
+    int  file, count;
+    real level;
+    if (!$value$plusargs("levels=%s", levels_name)) $fatal(1, "model_tb: +levels names no file");
+    file = $fopen(levels_name, "r");
+    if (file == 0) $fatal(1, "model_tb: can't open %s", levels_name);
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%f\n", level);
+      if (count != 1) $fatal(1, "model_tb: unreadable line in %s", levels_name);
+      levels.push_back(level);
+    end
+    $fclose(file);
+    if (levels.size() == 0) $fatal(1, "model_tb: %s holds no level", levels_name);
+  endtask
+
   // Release power-down at 150 ns with START held high, then wait for every frame
   initial begin
     if (!$value$plusargs("stimulus=%s", stimulus)) stimulus = "conv6";
@@ -104,11 +122,18 @@ module model_tb;
     if (!$value$plusargs("vdd=%f", vdd_level)) vdd_level = 1.8;
     if (!$value$plusargs("vref=%f", vref_level)) vref_level = 1.2;
     if (!$value$plusargs("out=%s", out_name)) out_name = "frames.txt";
-    if (stimulus == "conv6") shape = CONV6;
+    if (stimulus == "conv6") begin
+      shape = LEVELS;
+      foreach (conv6_levels[index]) levels.push_back(conv6_levels[index]);
+    end
+    else if (stimulus == "levels") begin
+      shape = LEVELS;
+      read_levels();
+    end
     else if (stimulus == "sine") shape = SINE;
     else if (stimulus == "ramp") shape = RAMP;
     else $fatal(1, "model_tb: unknown stimulus %s", stimulus);
-    if (shape == CONV6) frames = 6;
+    if (shape == LEVELS) frames = levels.size();
     vdd = vdd_level;
     vref = vref_level;
     apply();
