@@ -415,15 +415,14 @@ def main(arguments=None):
     try:
         corner = Corner()
         print(f"model: corner {corner.name}, VDD {corner.vdd} V, {corner.temp} C", flush=True)
-        sample = options.mode == "conv6_mismatch"
+        # A nominal run of conv6_mismatch has no draws to match, so it runs as agree does.
+        sample = options.mode == "conv6_mismatch" and corner.mismatch
         with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
             if options.mode in ("sndr", "ramp", "upset"):
                 params = model_parameters(corner, pool)
             else:
                 # The transistor run is the long one, so the block runs go beside it.
                 stimulus = {"agree": "conv6", "conv6_mismatch": "conv6"}.get(options.mode, options.mode)
-                if sample and not corner.mismatch:
-                    raise BenchError("conv6_mismatch runs only on mismatch samples")
                 running = pool.submit(Transistors, corner, stimulus, sample)
                 if sample:
                     params, floating = sample_parameters(corner)

@@ -3,7 +3,7 @@ Comparator trip points and array weights with floating top plates
 
 .param t0=2n
 .param probes=20
-.param first_step=40n
+.param first_step=70n
 .param step_gap=20n
 
 * feed the supplies
@@ -19,8 +19,12 @@ vinn inn_source 0 {vdd/2}
 rinp inp_source inp 200
 rinn inn_source inn 200
 
-* track at the operating point, sample at t0 + 0.5 ns, decide once while CLK is low
-vclk clk_source 0 pwl(0 {vdd} {t0+15.525n} {vdd} {t0+15.725n} 0 {t0+26n} 0 {t0+26.2n} {vdd})
+* track at the operating point, sample at t0 + 0.5 ns, then decide twice a cycle apart
+* A comparator fresh from a long reset trips up to 0.4 mV (at the pins) away from one that decided a
+* cycle before, as every decision after the first of a frame has. The first decision, at a word
+* 8 LSB above mid-scale, sets that history, and the second, at mid-scale, is the one searched.
+vclk clk_source 0 pwl(0 {vdd} {t0+15.525n} {vdd} {t0+15.725n} 0 {t0+31.15n} 0 {t0+31.35n} {vdd}
++ {t0+46.775n} {vdd} {t0+46.975n} 0 {t0+62.4n} 0 {t0+62.6n} {vdd})
 rclk clk_source clk 50
 vpd pd_source 0 0
 rpd pd_source pd 50
@@ -29,7 +33,7 @@ rtrack track_source track 50
 vcmp_en cmp_en_source 0 pwl(0 0 {t0+0.4n} 0 {t0+0.6n} {vdd})
 rcmp_en cmp_en_source cmp_en 50
 
-* hold the mid-scale word
+* set word 136, then the mid-scale word from the second cycle
 * The P side takes the inverted word and the N side the word. For the weights, the dummy and then
 * B7 to B0 are inverted in turn from first_step on, one every step_gap. A trial of the search ends
 * before the first step.
@@ -43,8 +47,8 @@ vdac5 dac5 0 pwl(0 0 {first_step+3*step_gap} 0 {first_step+3*step_gap+0.2n} {vdd
 vdacn5 dacn5 0 pwl(0 {vdd} {first_step+3*step_gap} {vdd} {first_step+3*step_gap+0.2n} 0)
 vdac4 dac4 0 pwl(0 0 {first_step+4*step_gap} 0 {first_step+4*step_gap+0.2n} {vdd})
 vdacn4 dacn4 0 pwl(0 {vdd} {first_step+4*step_gap} {vdd} {first_step+4*step_gap+0.2n} 0)
-vdac3 dac3 0 pwl(0 0 {first_step+5*step_gap} 0 {first_step+5*step_gap+0.2n} {vdd})
-vdacn3 dacn3 0 pwl(0 {vdd} {first_step+5*step_gap} {vdd} {first_step+5*step_gap+0.2n} 0)
+vdac3 dac3 0 pwl(0 {vdd} {t0+31.25n} {vdd} {t0+31.45n} 0 {first_step+5*step_gap} 0 {first_step+5*step_gap+0.2n} {vdd})
+vdacn3 dacn3 0 pwl(0 0 {t0+31.25n} 0 {t0+31.45n} {vdd} {first_step+5*step_gap} {vdd} {first_step+5*step_gap+0.2n} 0)
 vdac2 dac2 0 pwl(0 0 {first_step+6*step_gap} 0 {first_step+6*step_gap+0.2n} {vdd})
 vdacn2 dacn2 0 pwl(0 {vdd} {first_step+6*step_gap} {vdd} {first_step+6*step_gap+0.2n} 0)
 vdac1 dac1 0 pwl(0 0 {first_step+7*step_gap} 0 {first_step+7*step_gap+0.2n} {vdd})
@@ -71,14 +75,14 @@ cw_topn topn vss 15f
 .option noinit
 .csparam high_level = {0.8*vdd}
 .csparam low_level = {0.2*vdd}
-.csparam read_at = {t0+22n}
+.csparam read_at = {t0+53n}
 .csparam middle = {vdd/2}
 .csparam weigh_until = {first_step+9*step_gap}
 .csparam probe_limit = {probes}
 
 .control
-* Each trial tracks at the operating point, samples and takes one decision, read 6 ns after CLK
-* falls. DA high means the DAC lies above the input. Both comparators' brackets start at +-16 mV
+* Each trial tracks at the operating point, samples and takes two decisions, the second read 6 ns
+* after CLK falls. DA high means the DAC lies above the input. Both comparators' brackets start at +-16 mV
 * at the pins, and each probe halves the wider one, so 20 probes take both to 31 uV. A latch still
 * between levels at the read lies on its trip point, which closes that bracket. A trip point
 * outside the span leaves its bracket at an end, which fails the search. With probes = 0 the
