@@ -330,3 +330,14 @@ def test_transistor_figures_are_printed_once():
         circuit.printed("top_leak_na")
     with pytest.raises(bench.BenchError):
         circuit.printed("top_headroom_v")
+
+
+def test_trip_points_as_trip_sp_prints_them():
+    log = "Circuit: * tt\ntrip point A -0.000234375 V, B 0.00320313 V at the pins after 19 probes\ntrip: weights written\n"
+    assert bench.read_trip_points(log) == (pytest.approx(-0.234375e-3), pytest.approx(3.20313e-3), 19)
+    with pytest.raises(bench.BenchError):
+        bench.read_trip_points("trip search failed: a trip point was out of span or the search did not close\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_trip_points("trip: weights written\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_trip_points("trip point A nan-ish V, B 1e-3 V at the pins after 3 probes\n")

@@ -140,6 +140,19 @@ def delay_trip_points(corner):
     return float(found[1]), float(found[2])
 
 
+def read_trip_points(log, name="trip"):
+    """Both trip points (vd at the pins) and the probe count that trip.sp printed."""
+    if "trip search failed" in log:
+        raise BenchError(f"the floating-plate search failed; see {name}.log")
+    found = re.findall(r"^trip point A (\S+) V, B (\S+) V at the pins after (\d+) probes$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the floating-plate search printed {len(found)} results, not one; see {name}.log")
+    try:
+        return float(found[0][0]), float(found[0][1]), int(found[0][2])
+    except ValueError:
+        raise BenchError(f"the floating-plate search printed {found[0][0]} and {found[0][1]}") from None
+
+
 class Floating:
     """Trip points (vd at the pins) and plate steps from trip.sp, with the top plates floating."""
 
@@ -150,12 +163,9 @@ class Floating:
             raise BenchError(f"trip.sp wrote no plate steps; see {name}.log")
         self.trip_a = self.trip_b = None
         if probes != 0:
-            found = re.search(r"trip point A (\S+) V, B (\S+) V at the pins after (\d+) probes", self.log)
-            if not found:
-                raise BenchError(f"the floating-plate search gave no trip points; see {name}.log")
-            self.trip_a, self.trip_b = float(found[1]), float(found[2])
+            self.trip_a, self.trip_b, count = read_trip_points(self.log, name)
             print(f"model: floating plates, A trips at {self.trip_a * 1e3:+.4f} mV and B at "
-                  f"{self.trip_b * 1e3:+.4f} mV at the pins ({found[3]} probes)", flush=True)
+                  f"{self.trip_b * 1e3:+.4f} mV at the pins ({count} probes)", flush=True)
         self.weights = measure.floating_weights(measure.read_wrdata(corner.folder / "trip_weights.dat"))
 
 
