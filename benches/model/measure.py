@@ -17,8 +17,8 @@ CHARGE_WINDOW = (4e-9, 15e-9)
 WEIGHT_FLOOR = 1e-4
 MIN_ATTENUATION = 0.1
 
-# trip.sp: with the top plates floating, the dummy and then B7 to B0 are inverted every 20 ns from 40 ns
-TRIP_FIRST_STEP = 40e-9
+# trip.sp: with the top plates floating, the dummy and then B7 to B0 are inverted every 20 ns from 70 ns
+TRIP_FIRST_STEP = 70e-9
 TRIP_STEP = 20e-9
 TRIP_BEFORE = 0.5e-9
 TRIP_AFTER = 19e-9
