@@ -1,6 +1,7 @@
 """Model bench measurements and the model's parameter file"""
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -154,7 +155,7 @@ def test_histogram_finds_a_missing_code_and_its_wide_neighbour():
 
 def floating_table(weights_p, weights_n, vref=1.2):
     """Plate steps of trip.sp for given weights, dummy first, the P bottoms rising and the N bottoms falling."""
-    times = np.arange(0, 225e-9, 0.5e-9)
+    times = np.arange(0, measure.TRIP_FIRST_STEP + 9 * measure.TRIP_STEP + 5e-9, 0.5e-9)
     table = {"time": times}
     plate_p = np.full(len(times), 0.9)
     plate_n = np.full(len(times), 0.9)
@@ -341,3 +342,12 @@ def test_trip_points_as_trip_sp_prints_them():
         bench.read_trip_points("trip: weights written\n")
     with pytest.raises(bench.BenchError):
         bench.read_trip_points("trip point A nan-ish V, B 1e-3 V at the pins after 3 probes\n")
+
+
+def test_plate_steps_of_trip_sp_match_the_measurement():
+    deck = (ROOT / "benches/model/trip.sp").read_text()
+    steps = {name: float(value) * 1e-9 for name, value in re.findall(r"^\.param (first_step|step_gap)=(\S+)n$",
+                                                                       deck, re.MULTILINE)}
+    assert steps == {"first_step": pytest.approx(measure.TRIP_FIRST_STEP), "step_gap": pytest.approx(measure.TRIP_STEP)}
+    reads = re.findall(r"^\.csparam read_at = \{t0\+(\S+)n\}$", deck, re.MULTILINE)
+    assert len(reads) == 1 and 2e-9 + float(reads[0]) * 1e-9 < measure.TRIP_FIRST_STEP - measure.TRIP_BEFORE
