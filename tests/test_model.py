@@ -351,3 +351,24 @@ def test_plate_steps_of_trip_sp_match_the_measurement():
     assert steps == {"first_step": pytest.approx(measure.TRIP_FIRST_STEP), "step_gap": pytest.approx(measure.TRIP_STEP)}
     reads = re.findall(r"^\.csparam read_at = \{t0\+(\S+)n\}$", deck, re.MULTILINE)
     assert len(reads) == 1 and 2e-9 + float(reads[0]) * 1e-9 < measure.TRIP_FIRST_STEP - measure.TRIP_BEFORE
+
+
+def test_agreement_runs_the_model_without_noise(tmp_path):
+    class Corner:
+        folder = tmp_path
+        seed = 1
+        vdd = 1.8
+        vref = 1.2
+
+    class Circuit:
+        levels = bench.STIMULI["edges_inner"][1]
+        frames = circuit_frames(levels, [bench.ideal_code(level, 1.2) for level in levels])
+
+    params = dict(read_params(ROOT / "tests/cases/ideal_model.params"), noise_a=0.05, noise_b=0.05,
+                  temperature_k=300.0, capacitance_p=1e-18, capacitance_n=1e-18)
+    assert bench.agreement(Corner, params, Circuit, "edges_inner")["model_diff_codes"] == 0
+    assert "noise_a 0\n" in (tmp_path / "obelisk_model_silent.params").read_text()
+
+    noisy = tmp_path / "noisy.params"
+    noisy.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
+    assert bench.compare(run_levels(tmp_path, noisy, Circuit.levels), Circuit.frames, 1.2)["model_diff_codes"] > 0

@@ -388,7 +388,14 @@ def compare(model_frames, circuit_frames, vref):
     return {"model_diff_codes": differing, "max_lsb": worst}
 
 
-def agreement(corner, params_path, circuit, stimulus):
+def agreement(corner, params, circuit, stimulus):
+    """The model on the transistors' inputs, with its comparator and kT/C noise off.
+
+    ngspice's devices are silent in transient, so the transistor codes hold no noise, and a noisy
+    model would differ from them wherever a residue lies within a few sigma of a trip point.
+    """
+    silent = dict(params, noise_a=0.0, noise_b=0.0, temperature_k=0.0)
+    params_path = write_parameters(corner, silent, "obelisk_model_silent.params")
     levels = write_levels(corner, circuit.levels, f"{stimulus}.levels")
     frames = run_model(corner, params_path, "levels", f"{stimulus}_model.txt", len(circuit.levels),
                        levels=levels.name)
@@ -456,7 +463,7 @@ def main(arguments=None):
             if options.mode == "edges_outer":
                 figures["top_leak_na"] = circuit.printed("top_leak_na")
                 figures["top_headroom_v"] = circuit.printed("top_headroom_v")
-            agreed = agreement(corner, params_path, circuit, stimulus)
+            agreed = agreement(corner, params, circuit, stimulus)
             if options.mode == "agree":
                 figures = {"max_lsb": agreed["max_lsb"]}
             figures["model_diff_codes"] = agreed["model_diff_codes"]
