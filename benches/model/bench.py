@@ -24,15 +24,16 @@ SINE_FRAMES, SINE_CYCLES, SINE_LEVEL_DBFS = 2048, 1021, -0.5
 RAMP_FRAMES, RAMP_SPAN = 20480, 1.02        # about 78 hits a code
 SLOW_RAMP_FRAMES, SLOW_RAMP_SPAN = 8192, 1.0
 NGSPICE_LIMIT_S = 900
-FRAMES = 6
 MID_SCALE = 128
 SHOW_DRAWN = ["show c : capacitance", "show m : delvto", "show r : resistance"]
 
 # Transistor decks and their input levels (vd at the pins), a frame each
 STIMULI = {
     "conv6": ("benches/conv6.sp", [-1.10, -0.66, -0.22, 0.22, 0.66, 1.10]),
-    "edges_outer": ("benches/edges_outer.sp", [1.1929688, -1.1929688, 1.1882812, -1.1882812, 0.00234375, -0.00234375]),
-    "edges_inner": ("benches/edges_inner.sp", [0.6023438, -0.6023438, 0.5976562, -0.5976562, 0.3023438, 0.2976562]),
+    "edges_outer": ("benches/edges_outer.sp",
+                    [1.1929688, -1.1929688, 1.1882812, -1.1882812, 0.00234375, -0.00234375]),
+    "edges_inner": ("benches/edges_inner.sp",
+                    [0.6023438, -0.6023438, 0.5976562, -0.5976562, 0.3023438, 0.2976562]),
 }
 LEVEL_TOLERANCE_LSB = 0.05
 MODEL_LIMIT_S = 900
