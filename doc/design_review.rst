@@ -3,11 +3,12 @@ Design review
 
 The plan of Obelisk-Twin was reviewed before any circuit existed, a second round of cases was
 raised against the plan and the specification later, and a third round was held on the first
-circuit. Each finding below gives the failing case, its severity, the fix (or the reason for none)
+circuit. The fourth was held on the model, the fifth on the design with the core drawn, and the
+sixth on the plan for the drawn arrays and the hardened controller. Each finding below gives the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it. Runs named ``conv6``, ``strike``, ``strike8``,
 ``strike_regen``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``track``, ``kick``, ``edges_outer``,
-``edges_inner``, ``model``, ``agree``, ``logic`` and ``flow`` are the benches of
-``signoff/obelisk.toml``, run by ``signoff run`` at the corners that their rows name. The logic
+``edges_inner``, ``conv6_mismatch``, ``model``, ``agree``, ``logic`` and ``flow`` are the benches of
+``signoff/obelisk.toml``, and ``weights`` is that of ``signoff/cdac.toml``, each run by ``signoff run`` at the corners that their rows name. The logic
 bench cases are those of ``tests/logic/logic_tb.sv``, which the ``logic`` bench runs in Icarus. The crossing runs are made by ``make crossings`` outside CI and
 recorded in ``doc/crossings.md``.
 A finding whose covering test is not built yet says so, and stands in ``signoff/pending``.
@@ -288,9 +289,13 @@ cases that the benches do not hold were run with ``signoff sim``.
      - The model agreement row could not fail, because the six conversions sit 0.33 to
        0.47 LSB from their transitions and the nominal codes are ideal, and the model's trip
        points came from a deck whose top plates are driven, not floating.
-     - Trip points from a floating-plate search. Model and transistor codes are compared one
-       for one on the edges stimuli in the same run.
-     - ``edges_outer`` and ``edges_inner`` (model_diff_codes, project rows at every corner).
+     - Trip points from a floating-plate search (``benches/model/trip.sp``) on the second of
+       two decisions a cycle apart. The edges benches convert on the transistors and then on the
+       model with the same corner's parameters and count the codes that differ. Moving both trip
+       points by 1 LSB of input gives 5 and 6 differing codes (``tests/test_model.py``).
+     - ``edges_outer`` and ``edges_inner`` (model_edges_outer, model_edges_inner, project rows
+       at every corner, at most 0); ``make upset-rate`` and ``make linearity`` with the new trip
+       points.
    * - R5-3
      - medium
      - The power-down figure added the VDD current and the current into VREF with their signs,
@@ -341,15 +346,19 @@ kit's MIM rules and a test extraction in Magic.
      - The same seed gives a different mismatch sample in another deck, because ngspice hands
        out draws in the order of expansion, so block runs can not explain a conversion deck's
        sample.
-     - Each sample's trip points and weights must come from the same run as its conversions.
-     - See the mismatch agreement in ``doc/datasheet.md``.
+     - Each sample's trip points and floating-plate steps come from ``trip.sp``, which expands
+       the converter's blocks in the converter's order. The bench checks that every value that
+       it draws appears in the conversion run in the same order, so the two runs hold equal
+       drawn values, though they are two ngspice runs and not one.
+     - ``conv6_mismatch`` (model_mismatch, five samples at tt, at most 0 differing codes).
    * - R6-3
      - high
      - A metal-3 strap from the centre of the array to its edge between units couples about
        1 fF (0.1 LSB) to TOP.
      - Bottom-plate straps on metal 2 under the bottom plates, via2 kept out from under the
        MIM caps, and the one- and two-unit bits placed for short straps.
-     - ``cdac_weight`` in ``signoff/cdac.toml`` at tt, ss_cold and ff_hot.
+     - ``weight_error`` in ``signoff/cdac.toml`` at tt, ss_cold and ff_hot, with the planted
+       fault ``b7_unit_on_b6``.
    * - R6-4
      - high
      - Reruns for agreement, mismatch block runs, a second strike pass and two extracted arrays

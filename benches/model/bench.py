@@ -468,6 +468,9 @@ def main(arguments=None):
             if options.mode == "agree":
                 figures = {"max_lsb": agreed["max_lsb"]}
             figures["model_diff_codes"] = agreed["model_diff_codes"]
+            if sample:
+                figures["trip_a_mv"] = floating.trip_a * 1e3
+                figures["trip_b_mv"] = floating.trip_b * 1e3
     except (BenchError, measure.MeasureError, words.RunError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

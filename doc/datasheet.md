@@ -208,17 +208,40 @@ PARAMETERS or by the plusarg `+obelisk_params=FILE`, and its noise seed from SEE
 
 | Parameter | Meaning | From |
 |---|---|---|
-| weight_p0 .. weight_p7, weight_p8 | top-plate volts per bottom-plate volt of each bit and of the dummy (8), P array | each bottom plate stepped in turn, array netlist |
+| weight_p0 .. weight_p7, weight_p8 | top-plate volts per bottom-plate volt of each bit and of the dummy (8), P array | each bottom plate stepped in turn, extracted array |
 | weight_n0 .. weight_n8 | the same for the N array | |
 | capacitance_p, capacitance_n | top-plate capacitance, for kT/C | charge of a 1 V top-plate step |
 | track_v*i*, track_tau_p*i*, track_tau_n*i* | tracking time constant (ns) against input level | 60 mV steps through the input switches and drivers at six levels |
-| trip_a, trip_b | top-plate difference at which each comparator flips (V) | offset search of benches/offset.sp |
+| trip_a, trip_b | top-plate difference at which each comparator flips (V) | search with the top plates floating after a sample (benches/model/trip.sp), on the second of two decisions a cycle apart |
 | t0_a, tau_a, v0_a (and _b) | decision delay t0 + tau ln(v0 / overdrive) below v0, from the falling CLK pin (ns, ns, V) | decisions at 100, 10, 2 and 0.5 mV |
 | noise_a, noise_b | input-referred noise at the top plates (V rms), an estimate | .noise in the integration phase |
 | vcm_ratio, temperature_k | VCM / VDD, and the temperature for kT/C | divider, corner |
 
 A decision that has not resolved by the rising edge leaves the SR latch holding the previous
 bit, as in the transistor circuit.
+
+The trip points are searched as the converter meets them: the top plates float after a sample
+and share both comparators' kick, and the searched decision follows another one a cycle earlier.
+A comparator fresh from a long reset trips up to 0.4 mV (at the pins) away from one that decided
+a cycle before, so the model's trip points hold for every decision after the first of a frame.
+The first decision of a frame after idle cycles, and the first frame after power-down, trip a
+little nearer the fresh value, which the model does not show.
+
+### Agreement with the transistors
+
+The edges_outer and edges_inner benches convert their six inputs, 0.25 LSB either side of
+transitions, on the transistors and then on the model with the parameters of the same corner,
+and the model_edges_outer and model_edges_inner rows count the codes that differ. The comparison
+runs the model with its comparator and kT/C noise off, because ngspice's devices make no noise
+in a transient run. Moving both trip points by 1 LSB of input gives 5 and 6 differing codes on
+the two stimuli (tests/test_model.py).
+
+The conv6_mismatch bench compares the codes of each mismatch sample in the same way. ngspice
+hands out mismatch draws in the order that instances are expanded, so trip.sp expands the
+converter's blocks in the converter's order, and the bench checks that every value that it
+draws appears in the converter's run in the same order before it takes that sample's trip points
+and floating-plate steps. The two runs are separate ngspice runs on equal drawn values, not one
+run. The sample's delays, tracking, VCM and noise are nominal.
 
 ## Controller implementation
 

@@ -278,3 +278,22 @@ trigger is a tanh step 20 mV wide and its capacitor 1 nF, which gives 50.1 ps at
 together held the peak detector at the trigger level, so the timer ran at about half speed and
 stretched the pulse. The early strike now starts 10 ps after the split reaches 50 mV, and the
 decoder fails a strike whose charge is more than 2 % from 100 fC.
+
+## Model agreement
+
+**A mismatch sample's last code differed from the model's by one.** The first floating-plate
+search took a single decision after a long reset. In mismatch sample 1 at +1.10 V the conversion
+showed comparator A deciding 1 at -2.188 mV, where that search put its trip point at -2.04 mV. A
+comparator fresh from a long reset trips up to 0.4 mV (at the pins) away from one that decided a
+cycle earlier, whatever the sense of that decision, so the search now takes the second of two
+decisions a cycle apart, as every decision after the first of a frame is.
+
+**Model noise against noiseless transistors.** Two more mismatch codes differed where the
+residue lay within one noise sigma of a trip point, because the model drew comparator noise of
+about 0.25 mV rms while ngspice's transients have none. The agreement runs now switch the model's
+comparator and kT/C noise off.
+
+**The weight steps and their reader fell out of step.** The plate steps of trip.sp were moved
+to start after the search's two decisions, but the constant that reads them was not, and a
+five-sample run failed because a bottom plate seemed not to move. A test now holds the deck and
+the reader to the same times.
