@@ -118,7 +118,7 @@ def timing(revision, out):
     axis.set_title(f"One conversion at tt, vd = 20 mV: CODE {word} from the edge at 1725 ns")
     figure.tight_layout(rect=(0.05, 0.04, 1, 1))
     caption(figure, f"make datasheet-runs at {revision}: signoff sim records/records.toml waveforms --corner tt "
-                    "(transistors, extracted core)")
+                    "(transistors, extracted core and arrays)")
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
 
@@ -151,7 +151,7 @@ def strike(revision, out):
                     f"UPSET {'high' if upset else 'low'}", fontsize=9)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     caption(figure, f"make datasheet-runs at {revision}: signoff sim records/records.toml waveforms --corner tt "
-                    "(transistors, extracted core)")
+                    "(transistors, extracted core and arrays)")
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
 

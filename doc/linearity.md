@@ -8,17 +8,18 @@ in Analog-to-Digital Converters" (Mikkola et al., section BIST Design Overview):
 78 times. A code's DNL is its hits over the mean hits of codes 1 to 254, less one, and INL is the
 running sum of DNL (end-point INL). Codes 0 and 255 also collect the overrange and are left out.
 
-The runs are those of `make linearity` at revision a479e0c: `signoff sim records/records.toml
+The runs are those of `make linearity` at revision 0d1c06c: `signoff sim records/records.toml
 linearity` at tt, once nominal and once with four fixed-seed mismatch samples (seeds 1 to 4),
-whose capacitor and comparator mismatch reach the model through its parameters.
+whose capacitor and comparator mismatch reach the model through its parameters. The weights
+come from the arrays as extracted from their layout, wiring included.
 
 | Run | DNL max (LSB) | DNL min (LSB) | \|INL\| max (LSB) | Missing codes | Fewest hits | Frames with no word |
 |---|---|---|---|---|---|---|
-| tt, nominal | +0.033 | -0.056 | 0.058 | 0 | 74 | 0 |
-| tt, mismatch seed 1 | +0.058 | -0.056 | 0.065 | 0 | 74 | 0 |
-| tt, mismatch seed 2 | +0.045 | -0.044 | 0.060 | 0 | 75 | 0 |
-| tt, mismatch seed 3 | +0.058 | -0.069 | 0.066 | 0 | 73 | 0 |
-| tt, mismatch seed 4 | +0.046 | -0.069 | 0.087 | 0 | 73 | 0 |
+| tt, nominal | +0.084 | -0.095 | 0.065 | 0 | 71 | 0 |
+| tt, mismatch seed 1 | +0.058 | -0.095 | 0.083 | 0 | 71 | 0 |
+| tt, mismatch seed 2 | +0.058 | -0.069 | 0.086 | 0 | 73 | 0 |
+| tt, mismatch seed 3 | +0.058 | -0.082 | 0.071 | 0 | 72 | 0 |
+| tt, mismatch seed 4 | +0.071 | -0.095 | 0.083 | 0 | 71 | 0 |
 
 This file is written by records/report.py from the run folders; the transfer curve with DNL and
 INL in doc/datasheet.md comes from the nominal run.
