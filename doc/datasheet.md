@@ -45,8 +45,8 @@ a quarter LSB fits in that window with the arrays' 2.4 pF on each pin.
 
 ![Conversion timing](timing.png)
 
-The diagram is one frame of a transistor run at tt with vd = 20 mV (`benches/waveforms.sp`, run by
-`make datasheet-runs` at revision a479e0c). DA and DB agree in every
+The diagram is one frame of a transistor run at tt with vd = 20 mV (`benches/waveforms.sp`, the
+waveforms run of `make datasheet-runs` at revision cf1edcd). DA and DB agree in every
 decision, the MSB trial (DAC7) stays set, and the word 130 appears with VALID at the
 first rising edge of the next frame. DAC6 is the second trial, cleared one cycle later because
 DA was high.
@@ -83,89 +83,108 @@ and VALID low as a lost sample.
 ![A caught strike](strike.png)
 
 The waveform is the second frame of the same run, with a 100 fC strike into DIPA, the drain of comparator
-A's input device, as its clock rises in the MSB decision. DA stays high while DB falls, so the
+A's input device, 0.05 ns after its own clock CLKA rises in the MSB decision, so that it lands in
+integration. DA stays high while DB falls, so the
 two disagree, and in the next cycle both decide low. The frame gives the unstruck word with
 UPSET high.
 
 Noise can also set UPSET with no strike, when a residue lies within a fraction of a millivolt of
 a comparator's trip point, so that noise alone makes the two disagree, and the re-decision then
-agrees. Over a slow full-scale ramp the model gives a false UPSET in 3.7 % of frames at tt, from
-2.9 % at ss_cold to 6.1 % at ff_hot with mismatch, and no frame without a word
-(`doc/upsets.md`, from `make upset-rate` at revision a479e0c). The word of such a frame is right,
+agrees. Over a slow full-scale ramp the model gives a false UPSET in 3.5 % of frames at tt, from
+2.7 % at ss_cold to 5.7 % at ff_low with mismatch, and no frame without a word
+(`doc/upsets.md`, from `make upset-rate` at revision cf1edcd). The word of such a frame is right,
 so count strikes from UPSET only against this background, and take VALID low as the only sign of
 a lost sample.
 
 ## Characteristics
 
-Every figure below comes from the CI run of revision 3e3e283 on 2026-12-22 (`.ci/run` on a clean
-clone, which runs `signoff run` on `signoff/obelisk.toml` and `signoff/cmp_pair.toml`). Each is
-the worst over the corners that its row names, at the corner given. The five corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and ff_low (1.62 V,
-125 C), all with VREF = 1.2 V. In the transistor benches the comparator core is its extraction from
-the drawn layout (capacitance only) and every other block its schematic with junction areas and
-estimated wire loads; this source is written "extracted core" below. The model rows take every
-parameter from block runs of the same kind at the same corner.
+Every figure below comes from the CI run of revision 808373c on 2026-12-22 (`.ci/run` on a clean
+clone, which runs `signoff run` on `signoff/obelisk.toml`, `signoff/cmp_pair.toml` and
+`signoff/cdac.toml`). Each is the worst over the corners that its row names, at the corner given.
+The five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot
+(1.98 V, 125 C) and ff_low (1.62 V, 125 C), all with VREF = 1.2 V. In the transistor benches the
+comparator core and both capacitor arrays are their extractions from the drawn layout
+(capacitance only), and every other block its schematic with junction areas and estimated wire
+loads. This source is written "extracted core and arrays" below. The model rows take every
+parameter from block runs of the same kind at the same corner. The controller's outputs reach
+the analog blocks 3.5 ns after the clock edge in every transistor bench.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| conversion_typ | at most 1 LSB | 0 LSB | tt | extracted core | conv6 |
-| conversion | at most 1 LSB | 0 LSB | all five | extracted core | conv6 |
-| strike_caught | 0 missed | 0 | all five | extracted core | strike |
-| strike_code | at most 1 LSB | 0 LSB | all five | extracted core | strike |
-| offset_difference | sigma at most 6 mV | 2.59 mV | tt, 30 samples | extracted core | offset |
-| decision_time | at most 4 ns | 1.98 ns | ss_cold (1.55 ns at ss_hot) | extracted core | tdec |
-| wakeup | at most 2 us | 1.575 us | all five | extracted core | wake |
-| power | at most 350 uW | 101.6 uW | tt | extracted core | conv6 |
-| sndr | at least 46 dB | 49.40 dB (ENOB 7.91) | ss_cold (49.48 dB at tt) | model | model |
-| model_agreement | at most 1 LSB | 0 LSB | all five | model and extracted core | agree |
+| conversion_typ | at most 1 LSB | 0 LSB | tt | extracted core and arrays | conv6 |
+| conversion | at most 1 LSB | 0 LSB | all five | extracted core and arrays | conv6 |
+| strike_caught | 0 missed | 0 | all five | extracted core and arrays | strike |
+| strike_code | at most 1 LSB | 0 LSB | all five | extracted core and arrays | strike |
+| offset_difference | sigma at most 6 mV | 2.65 mV | tt, 30 samples | extracted core and arrays | offset |
+| decision_time | at most 4 ns | 1.98 ns | ss_cold (1.55 ns at ss_hot) | extracted core and arrays | tdec |
+| wakeup | at most 2 us | 1.579 us | all five | extracted core and arrays | wake |
+| power | at most 350 uW | 107.3 uW | tt | extracted core and arrays | conv6 |
+| sndr | at least 46 dB | 49.34 dB | ss_cold (49.44 dB at tt) | model | model |
+| model_agreement | at most 1 LSB | 0 LSB | all five | model and extracted core and arrays | agree |
 | logic_bench | 0 failed checks | 0 | once | controller RTL in Icarus | logic |
 | reset_unknowns | 0 | 0 of 14 outputs | once | controller RTL in Icarus | logic |
-| setup_slack | at least 0 ns | 1.151 ns | slow Liberty, 5 % derate | routed controller | flow |
-| hold_slack | at least 0 ns | 0.159 ns | fast Liberty, 5 % derate | routed controller | flow |
+| setup_slack | at least 0 ns | 0.897 ns | ss_n40C_1v60 (1.154 ns at ss_100C_1v60), 5 % derate | routed controller | flow |
+| hold_slack | at least 0 ns | 0.163 ns | ff_n40C_1v95 (0.177 ns at ff_100C_1v95), 5 % derate | routed controller | flow |
 | route_violations | 0 | 0 | once | routed controller | flow |
-| pd_current (stretch) | at most 5 uA | 2.88 uA | ff_hot | extracted core | pdn |
-| strike_all_bits (stretch) | 0 missed | 0 | all five | extracted core | strike8 |
-| track_tau | at most 8 ns | 1.61 ns | ss_cold | extracted core | track |
-| track_tau_spread | at most 0.7 ns | 0.46 ns | ss_cold | extracted core | track |
-| track_top_peak | at most 0.3 V above VDD | 0.40 V below VDD | ss_cold | extracted core | track |
-| track_off_leak | at most 1 uA | 0.25 uA | ff_low | extracted core | track |
-| conversion_edges_outer | 0 wrong codes | 0 | all five | extracted core | edges_outer |
-| conversion_edges_inner | 0 wrong codes | 0 | all five | extracted core | edges_inner |
-| conversion_mismatch | at most 1 LSB | 1 LSB in four samples, 0 in one | tt, 5 samples | extracted core | conv6_mismatch |
-| top_switch_leak | at most 20 nA | 1.59 nA | ff_low | extracted core | edges_outer |
-| kick_shift | at most 0.1 LSB | 0.023 LSB | ff_hot and ff_low | extracted core | kick |
-| strike_false_upset | 0 | 0 | all five | extracted core | strike |
-| strike_regen | 0 missed | 0 | all five | extracted core | strike_regen |
+| pd_current (stretch) | at most 5 uA | 3.35 uA | ff_hot | extracted core and arrays | pdn |
+| strike_all_bits (stretch) | 0 missed | 0 | all five | extracted core and arrays | strike8 |
+| track_tau | at most 8 ns | 1.74 ns | ss_cold | extracted core and arrays | track |
+| track_tau_spread | at most 0.7 ns | 0.50 ns | ss_cold | extracted core and arrays | track |
+| track_top_peak | at most 0.3 V above VDD | 0.40 V below VDD | ss_cold | extracted core and arrays | track |
+| track_off_leak | at most 1 uA | 0.25 uA | ff_low | extracted core and arrays | track |
+| conversion_edges_outer | 0 wrong codes | 0 | all five | extracted core and arrays | edges_outer |
+| conversion_edges_inner | 0 wrong codes | 0 | all five | extracted core and arrays | edges_inner |
+| conversion_mismatch | at most 1 LSB | 0 LSB in every sample | tt, 5 samples | extracted core and arrays | conv6_mismatch |
+| model_edges_outer | 0 differing codes | 0 | all five | model and extracted core and arrays | edges_outer |
+| model_edges_inner | 0 differing codes | 0 | all five | model and extracted core and arrays | edges_inner |
+| model_mismatch | 0 differing codes | 0 in every sample | tt, 5 samples | model and extracted core and arrays | conv6_mismatch |
+| top_switch_leak | at most 20 nA | 2.02 nA | ff_low | extracted core and arrays | edges_outer |
+| kick_shift | at most 0.1 LSB | 0.067 LSB | ff_hot | extracted core and arrays | kick |
+| strike_false_upset | 0 | 0 | all five | extracted core and arrays | strike |
+| strike_regen | 0 missed | 0 | all five | extracted core and arrays | strike_regen |
+| controller_output_delay | at least 0 ns | 0.50 ns (3.5 ns in the benches against 2.763 ns to DAC7 and the SDC's 3 ns) | ss_n40C_1v60 | routed controller and top-level netlist | flow |
 | core_decision_time | at most 4 ns | 1.98 ns | ss_cold | extracted core alone | cmp_pair.toml |
+| weight_error | at most 0.1 LSB | 0.039 LSB | ff_hot (0.027 LSB at tt) | extracted array alone | cdac.toml |
 
 The drawn core passes DRC in the PDK's KLayout deck and in Magic's full rules, its LVS matches 62
-devices and 7 ports, and it covers 1308 um2 (35.3 x 36.8 um).
+devices and 7 ports, and it covers 1308 um2 (35.3 x 36.8 um). The drawn array passes both DRC
+decks, its LVS matches 342 devices and 11 ports, it covers 5354 um2 (71.2 x 75.2 um), and its
+extraction adds 999 fF of wiring capacitance. Its attenuation, the top-plate step for all 256
+units over the bottom-plate step with the array alone, is 0.742 at tt.
 
-Note that conversion_mismatch is met at its limit. Its figure is a whole number of codes, and the
-six inputs lie 0.33 to 0.47 LSB from their transitions, so the untrimmed offset (2.59 mV sigma for
-the pair's difference, about 0.27 LSB sigma at the input for each comparator) moves a code by one
-in most samples. The offset, not the code, is where the margin shows: the edge rows hold the
-nominal circuit within a quarter of an LSB and kick_shift within a tenth. If your application
-needs a smaller offset error, calibrate it out at the chip level.
+In every strike bench each strike starts 0.05 ns after the struck comparator's own clock passes
+VDD/2 (strike_regen: in regeneration, 0.17 to 0.43 ns after it), and each carries 99.7 to
+100.9 fC. In the strike bench the top plates differ by 20.6 to 21.0 mV at the struck decision.
 
-The planted fault that wires the array's dummy unit to the B1 line takes the SNDR to 43.4 dB at
-tt (`signoff sim signoff/obelisk.toml model --corner tt` on a patched copy of revision 349cf1f),
-through the weights that the model bench extracts.
+In power-down at ff_hot, VDD supplies 3.11 uA and the reference sinks 0.23 uA, so the VREF source
+must be able to sink that current while PD is high. pd_current adds the two by magnitude.
+
+The conversion codes are whole numbers, so their margin shows in the edge rows: inputs 0.25 LSB
+either side of transitions convert right at every corner, and the code-dependent kickback stays
+within 0.067 LSB. The five mismatch samples all convert exactly, with each comparator's trip point
+between -3.3 and +2.6 mV at the pins. Untrimmed, a comparator's offset of 2.35 mV sigma at the
+pins is about 0.25 LSB, so a code beside a transition can still move by one in other samples. If
+your application needs a smaller offset error, calibrate it out at the chip level.
+
+The model agrees with the transistors code for code on both edge stimuli at every corner and on
+the five mismatch samples. Before the arrays were drawn, one mismatch sample gave one differing
+code, at an input 0.0016 LSB from a trip point, below the 31 uV resolution of the trip-point
+search, so agreement to the code is not assured for an input that close to a trip point.
 
 ## Linearity and spectrum
 
 The transfer curve, DNL and INL below come from the real-number model at tt (the nominal run of
-`make linearity` at revision a479e0c), by the ramp-histogram method with about 78 hits a code.
-Over the nominal run and four mismatch samples, DNL lies between -0.069 and +0.058 LSB and INL
-within 0.087 LSB, with no missing code (`doc/linearity.md`). At this count one hit is 0.013 LSB of DNL, so the
+`make linearity` at revision 0d1c06c, on the extracted arrays), by the ramp-histogram method with
+about 78 hits a code. Over the nominal run and four mismatch samples, DNL lies between -0.095 and
++0.084 LSB and INL within 0.086 LSB, with no missing code (`doc/linearity.md`). At this count one hit is 0.013 LSB of DNL, so the
 figures are near the method's own resolution.
 
 ![Transfer curve, DNL and INL](transfer.png)
 
 ![Spectrum at -0.5 dBFS](spectrum.png)
 
-The spectrum is that of the model bench at tt from `make datasheet-runs` at revision a479e0c,
-whose SNDR of 49.48 dB is also the CI run's figure at tt. The timing, strike, transfer and
+The spectrum is that of the model bench at tt, the model run of `make datasheet-runs` at revision
+cf1edcd, with an SNDR of 49.44 dB. The timing, strike, transfer and
 spectrum plots are drawn by `make plots` (`doc/plots.py`) from the run folders named with each.
 
 The model's comparator noise is an estimate from .noise of the comparator held in its integration
@@ -255,10 +274,10 @@ decision-time limit, and the DAC word, TRACK and CMP_EN to leave within 3 ns of 
 edge, so that the drivers settle in the 12 ns left of the high half-cycle.
 
 The kit has no Liberty view above 100 C, so the range from 100 C to 125 C is not timed on the
-controller. The setup paths at 1.60 V are slower at -40 C than at 100 C, so the upper end of the
-range is not the setup corner, and the setup slack at ss_100C_1v60 stays above the worst one by
-the margin given in the characteristics table. Hold at 125 C rests on the two fast views, whose
-worst slacks differ by less than 0.02 ns.
+controller. At 1.60 V the setup slack is 0.897 ns at -40 C and 1.154 ns at 100 C, so it grows
+with temperature and the hot end is not the setup corner. At 1.95 V the hold slack is 0.163 ns
+at -40 C and 0.177 ns at 100 C. Both trends are read from the two ends of the kit's views, not
+from a view at 125 C.
 
 The transistor benches run the controller in d_cosim with its outputs 3.5 ns after the clock
 edge. The flow prints the delay from the clock port to each analog output of the routed block at

@@ -297,3 +297,10 @@ comparator and kT/C noise off.
 to start after the search's two decisions, but the constant that reads them was not, and a
 five-sample run failed because a bottom plate seemed not to move. A test now holds the deck and
 the reader to the same times.
+
+**One code still differed before the arrays were drawn.** With the second-decision search and the
+model's noise off, mismatch sample 1 at +1.10 V still gave 244 on the transistors and 245 on the
+model. That input lies 0.015 mV at the pins (0.0016 LSB) from comparator A's trip point, below
+the 31 uV bracket of the search and the model's residue error of about 0.03 mV. It was not
+mended. With the extracted arrays the converter draws other samples, and all five agree code for
+code in the CI run of 808373c.
