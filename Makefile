@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := cmp_pair cdac
 
-.PHONY: build layout layout-png sim unit logic flow signoff test clean crossings linearity upset-rate datasheet-runs plots
+.PHONY: build layout layout-png sim unit logic controller-upsets flow signoff test clean crossings linearity upset-rate datasheet-runs plots
 
 build: $(COSIM_LIB)
 
@@ -60,7 +60,15 @@ unit:
 logic:
 	bash tests/logic/run.sh
 
-# controller through the stock OpenROAD flow, slow and fast corners
+# single and double register flips in the controller, recorded in doc/controller_upsets.md
+controller-upsets:
+	rm -rf build/records/controller_upsets
+	SIGNOFF_DIR=build/records/controller_upsets bash tests/logic/run.sh upset
+	python3 records/report.py controller build/records/controller_upsets --revision $(REVISION) \
+		> build/records/controller_upsets.md
+	mv build/records/controller_upsets.md doc/controller_upsets.md
+
+# controller through the stock OpenROAD flow, four Liberty corners
 flow:
 	bash flow/run.sh
 

@@ -7,7 +7,7 @@ circuit. The fourth was held on the model, the fifth on the design with the core
 sixth on the plan for the drawn arrays and the hardened controller. Each finding below gives the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it. Runs named ``conv6``, ``strike``, ``strike8``,
 ``strike_regen``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``track``, ``kick``, ``edges_outer``,
-``edges_inner``, ``conv6_mismatch``, ``model``, ``agree``, ``logic`` and ``flow`` are the benches of
+``edges_inner``, ``conv6_mismatch``, ``model``, ``agree``, ``logic``, ``controller_upset`` and ``flow`` are the benches of
 ``signoff/obelisk.toml``, and ``weights`` is that of ``signoff/cdac.toml``, each run by ``signoff run`` at the corners that their rows name. The logic
 bench cases are those of ``tests/logic/logic_tb.sv``, which the ``logic`` bench runs in Icarus. The crossing runs are made by ``make crossings`` outside CI and
 recorded in ``doc/crossings.md``.
@@ -339,8 +339,13 @@ kit's MIM rules and a test extraction in Magic.
        re-decision registers never move.
      - Count also the injections after which the copies still differ two edges later, and
        strike some frames through the model's strike inputs with noise off.
-     - Not built yet: the hardened controller and its upset bench stand in
-       ``signoff/pending``.
+     - ``controller_upset`` (controller_wrong_words and controller_unrepaired, project rows at
+       most 0): 14,094 single flips, every bit of every copy after every edge from the
+       power-down release to the end of the third frame, with strikes in frames 1 and 2 so that
+       mode, spares, first_da, caught and failed hold live values. The planted fault
+       ``unvoted_register`` leaves the spare count's copies unvoted and must fail
+       controller_unrepaired. ``make controller-upsets`` records double flips in
+       ``doc/controller_upsets.md``.
    * - R6-2
      - high
      - The same seed gives a different mismatch sample in another deck, because ngspice hands
@@ -371,5 +376,8 @@ kit's MIM rules and a test extraction in Magic.
      - The SDC's 3 ns counts from a register's clock pin, so the clock tree and the voters lie
        outside it, and the benches could pass on a delay shorter than the routed block's.
      - The flow prints the worst clock port to analog output delay at ss_n40C_1v60, and the
-       benches' delay must be at least that and at least 3 ns.
-     - ``flow`` (controller_output_delay, a project row at least 0).
+       benches' delay must be at least that and at least 3 ns. With the hardened controller the
+       routed block's worst delay rose from 2.763 ns to about 3.5 ns, so the benches' delay was
+       taken again from it and is now 4 ns.
+     - ``flow`` (controller_output_delay, a project row at least 0); ``edges_outer`` and
+       ``edges_inner`` at every corner with the 4 ns delay.

@@ -1,6 +1,8 @@
 # Controller flow figures
 
 import argparse
+import itertools
+import json
 import math
 import re
 import sys
@@ -120,6 +122,67 @@ def antenna_violations(text):
     return int(nets)
 
 
+def design_area(text):
+    """Cell area of the routed block, in um2."""
+    return number(only_match(r"^Design area (\S+) um\^2 ", text, "design area"), "design area")
+
+
+COPIES = 3
+
+
+def registers(text):
+    """Each register's name and centre from the register list, in um."""
+    body = re.search(r"^registers: begin\s*$(.*?)^registers: end\s*$", text, re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ReportError("the register list is missing or cut short")
+    places = {}
+    for line in body[1].strip().splitlines():
+        found = re.fullmatch(r"register: (\S+) (\S+) (\S+) (\S+)", line.strip())
+        if not found:
+            raise ReportError(f"unreadable register line: {line!r}")
+        name = found[1].replace("\\", "")
+        places[name] = (number(found[3], f"{name} x"), number(found[4], f"{name} y"))
+    if not places:
+        raise ReportError("the register list is empty")
+    return places
+
+
+def copy_groups(places):
+    """The copies of each register bit, found by the copy index in the instance name."""
+    groups = {}
+    for name, place in places.items():
+        found = re.fullmatch(r"copies\[(\d+)\]\.copy/(.+)", name)
+        if not found:
+            raise ReportError(f"register {name} belongs to no copy")
+        groups.setdefault(found[2], {})[int(found[1])] = place
+    for bit, copies in groups.items():
+        if sorted(copies) != list(range(COPIES)):
+            raise ReportError(f"register {bit} has copies {sorted(copies)}, not one in each of {COPIES}")
+    return groups
+
+
+def plain_registers(text):
+    """Register bits of one copy, from the width of its state port in the RTL, which a plain
+    controller holds once."""
+    try:
+        design = json.loads(text)
+        ports = [module["ports"]["now"] for name, module in design["modules"].items()
+                 if name.startswith("sar_controller_copy")]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"the copy's port list can't be read: {error}") from None
+    if len(ports) != 1:
+        raise ReportError(f"expected one copy module with a state port, found {len(ports)}")
+    return len(ports[0]["bits"])
+
+
+def closest_copies(groups):
+    """The register bit whose two nearest copies are closest together, and their distance."""
+    distances = [(math.dist(first, second), bit) for bit, copies in groups.items()
+                 for first, second in itertools.combinations(copies.values(), 2)]
+    distance, bit = min(distances)
+    return bit, distance
+
+
 def read(path):
     try:
         return Path(path).read_text()
@@ -136,6 +199,8 @@ def main(argv=None):
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--drc-report", required=True)
     parser.add_argument("--antennas", required=True)
+    parser.add_argument("--registers", required=True, help="area and register list of the routed block")
+    parser.add_argument("--copy-ports", required=True, help="the RTL's copy module as Yosys JSON")
     args = parser.parse_args(argv)
 
     try:
@@ -157,6 +222,13 @@ def main(argv=None):
         cosim = deck_delay(read(args.deck))
         drc = route_violations(read(args.route_log), read(args.drc_report))
         antennas = antenna_violations(read(args.antennas))
+        register_text = read(args.registers)
+        area = design_area(register_text)
+        groups = copy_groups(registers(register_text))
+        plain = plain_registers(read(args.copy_ports))
+        if len(groups) != plain:
+            raise ReportError(f"each copy holds {len(groups)} registers, but the RTL's copy has {plain} bits")
+        closest_bit, closest = closest_copies(groups)
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -167,12 +239,19 @@ def main(argv=None):
     print(f"flow: {drc} routing DRC violations, {antennas} antenna violations")
     print(f"flow: the benches delay the controller's outputs by {cosim:.3f} ns, against {delays[slowest]:.3f} ns "
           f"to {slowest} and the SDC's {budget:.3f} ns")
+    print(f"flow: {COPIES * len(groups)} registers, {COPIES} copies of the plain controller's {plain}, "
+          f"{area:.0f} um2 of cells")
+    print(f"flow: the closest two copies of one register are those of {closest_bit}, {closest:.2f} um apart")
     print(f"setup_slack_ns = {min(setups):.3f}")
     print(f"hold_slack_ns = {min(holds):.3f}")
     print(f"violations = {drc + antennas}")
     print(f"analog_delay_ns = {delays[slowest]:.3f}")
     print(f"cosim_delay_ns = {cosim:.3f}")
     print(f"cosim_delay_margin_ns = {cosim - max(delays[slowest], budget):.3f}")
+    print(f"registers = {COPIES * len(groups)}")
+    print(f"plain_registers = {plain}")
+    print(f"area_um2 = {area:.0f}")
+    print(f"copy_distance_um = {closest:.2f}")
     return 0
 
 

@@ -73,6 +73,20 @@ if ! RESULTS_DIR=$results openroad -exit -no_init "$root/flow/antennas.tcl" > an
 fi
 echo "flow: antennas checked"
 
+# List the routed block's registers and area
+if ! RESULTS_DIR=$results openroad -exit -no_init "$root/flow/registers.tcl" > registers.log 2>&1 < /dev/null; then
+  tail -n 20 registers.log >&2
+  fail "register list failed"
+fi
+
+# Read the register bits of one copy from the RTL
+if ! yosys -q -p "read_slang --top sar_controller_copy $root/rtl/sar_controller.sv; write_json copy.json" \
+    > copy.log 2>&1 < /dev/null; then
+  tail -n 20 copy.log >&2
+  fail "Yosys could not read the copy module"
+fi
+echo "flow: registers listed"
+
 # Report the figures
 python3 "$root/flow/figures.py" \
   --timing "${timing_logs[@]}" \
@@ -81,5 +95,7 @@ python3 "$root/flow/figures.py" \
   --deck "$root/spice/obelisk_adc.spice" \
   --route-log "$logs/5_2_route.log" \
   --drc-report "$reports/5_route_drc.rpt" \
-  --antennas antennas.log
+  --antennas antennas.log \
+  --registers registers.log \
+  --copy-ports copy.json
 echo "flow: finished in $((SECONDS - started)) s"

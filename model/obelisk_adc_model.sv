@@ -4,7 +4,10 @@
 
 module obelisk_adc_model #(
   parameter string PARAMETERS = "obelisk_model.params",
-  parameter int    SEED = 1
+  parameter int    SEED = 1,
+  // Tracking is stepped exactly for an input held over each step, so a bench whose inputs change
+  // only between frames can take long steps.
+  parameter real   TRACK_STEP_NS = 0.1
 ) (
   input  real        vinp,
   input  real        vinn,
@@ -23,7 +26,6 @@ module obelisk_adc_model #(
   localparam int    BITS = 8;
   localparam int    MAX_POINTS = 16;
   localparam real   BOLTZMANN = 1.380649e-23;
-  localparam real   TRACK_STEP_NS = 0.1;
 
   // Parameters from the block benches of one corner
   real vcm_ratio;                        // VCM / VDD, cm_divider

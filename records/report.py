@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model records as Markdown, from the run folders of make linearity and make upset-rate"""
+"""Model records as Markdown, from the run folders of make linearity, make upset-rate and make
+controller-upsets"""
 
 import argparse
 import re
@@ -124,14 +125,94 @@ def upsets(folder, revision):
     return "\n".join(lines) + "\n"
 
 
+REGISTER_LINE = re.compile(r"^upset: (\w+) +(\d+) injections, (\d+) wrong frames, (\d+) unrepaired$")
+
+
+def controller(folder, revision):
+    """The controller-upset bench's single and double flips, from its log."""
+    path = Path(folder) / "upset_tb.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ReportError(f"can't read {path}: {error.strerror}") from None
+    figures = {}
+    registers, doubles = [], []
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = int(match[2])
+        match = REGISTER_LINE.match(line.strip())
+        if match:
+            registers.append(match.groups())
+        if line.startswith("double: "):
+            fields = [field.strip() for field in line[len("double: "):].split(" | ")]
+            if len(fields) != 6:
+                raise ReportError(f"unreadable double flip line: {line!r}")
+            doubles.append(fields)
+    if not complete(figures, ["injections", "wrong_words", "unrepaired", "analog_output_changes"]):
+        raise ReportError(f"{path} holds no finished run")
+    if not registers or not doubles:
+        raise ReportError(f"{path} lists no registers or no double flips")
+
+    lines = [
+        "# Upsets in the controller's registers",
+        "",
+        "Every register of the controller is held in three copies, and each copy loads the vote of the",
+        "three copies' next states. The figures below come from the controller-upset bench",
+        "(tests/logic/upset_tb.sv), which runs the real-number model with the controller RTL inside, an",
+        "ideal parameter file and no noise. It powers the model up, lets it wake, idle and convert four",
+        "frames, and flips one bit of one copy 5 ns after an edge, for every bit of every copy after every",
+        "edge from the power-down release to the end of the third frame. Frame 1 catches strikes at the",
+        "MSB and at bit 3 and takes a repeated disagreement as offset, and frame 2 runs out of spare cycles,",
+        "through the model's strike inputs, so the re-decision registers are flipped while they hold",
+        "live values. After each flip the run goes on to the end of the next frame and compares CODE,",
+        "VALID and UPSET 1 ns and 12 ns after every edge with the unstruck run, and it checks two edges",
+        "after the flip that the three copies agree. Power-down resets the model between injections.",
+        "",
+        f"The run is that of `make controller-upsets` at revision {revision}.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| injections | {figures['injections']} |",
+        f"| frames with a differing CODE, VALID or UPSET (wrong_words) | {figures['wrong_words']} |",
+        f"| injections after which the copies still differ two edges later (unrepaired) | {figures['unrepaired']} |",
+        f"| looks at which TRACK, CMP_EN or the DAC word differ | {figures['analog_output_changes']} |",
+        "",
+        "| Register | Injections | Wrong frames | Unrepaired |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {name} | {count} | {wrong} | {unrepaired} |" for name, count, wrong, unrepaired in registers]
+    lines += [
+        "",
+        "## Two copies in one cycle",
+        "",
+        "The vote can't mend two copies of one bit flipped in the same cycle, as by one ion track across two",
+        "neighbouring copies. The bench flips copies 0 and 1 of a few registers once each and runs the",
+        "scenario to its end. A close is listed where CODE, VALID or UPSET differ from the unstruck run,",
+        "with the unstruck values after \"for\".",
+        "",
+        "| Register bit | Frame | Cycle | Closes that differ | Looks with differing pins | Copies two edges later |",
+        "|---|---|---|---|---|---|",
+    ]
+    lines += ["| " + " | ".join(fields) + " |" for fields in doubles]
+    lines += [
+        "",
+        "This file is written by records/report.py from the bench's log.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+RECORDS = {"linearity": linearity, "upsets": upsets, "controller": controller}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write a model record from its run folders.")
-    parser.add_argument("record", choices=["linearity", "upsets"])
+    parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("folder")
     parser.add_argument("--revision", required=True)
     options = parser.parse_args(arguments)
     try:
-        text = (linearity if options.record == "linearity" else upsets)(options.folder, options.revision)
+        text = RECORDS[options.record](options.folder, options.revision)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

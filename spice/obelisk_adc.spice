@@ -65,7 +65,9 @@ xcmp VDD VSS CLKC TOPP TOPN DA DB cmp_pair
 
 * controller
 * The library path is quoted, because ngspice lowers and parses an unquoted one. The
-* bridges' delays are set here, because XSPICE defaults to 1 ns.
+* bridges' delays are set here, because XSPICE defaults to 1 ns. The controller's outputs
+* follow the edge by 4 ns, above the routed controller's worst delay from the clock port at
+* ss_n40C_1v60, which the flow checks.
 ain [CLK_INT PD START] [clk_d pd_d start_d] obelisk_in_bridge
 adecide [DA DB] [da_d db_d] obelisk_in_bridge
 acontrol [db_d da_d start_d pd_d clk_d]
@@ -78,7 +80,7 @@ aout [upset_d valid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d co
 + [UPSET VALID CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + SAR_DACN7 SAR_DACN6 SAR_DACN5 SAR_DACN4 SAR_DACN3 SAR_DACN2 SAR_DACN1 SAR_DACN0
 + SAR_DAC7 SAR_DAC6 SAR_DAC5 SAR_DAC4 SAR_DAC3 SAR_DAC2 SAR_DAC1 SAR_DAC0 SAR_CMP_EN SAR_TRACK] obelisk_out_bridge
-.model obelisk_controller d_cosim(simulation="$ROOT/build/cosim/controller_cosim.so" delay=3.5n)
+.model obelisk_controller d_cosim(simulation="$ROOT/build/cosim/controller_cosim.so" delay=4n)
 * Give in_low = in_high, because the controller drops an input that is neither.
 .model obelisk_in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model obelisk_out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)

@@ -21,7 +21,8 @@ def text(name):
 
 
 def run(capsys, timing, route_log="route_clean.log", drc_report="drc_clean.rpt", antennas="antennas_clean.log",
-        deck="deck.spice", delay_corner="ss_n40C_1v60"):
+        deck="deck.spice", delay_corner="ss_n40C_1v60", registers="registers_two_bits.log",
+        copy_ports="copy_two_bits.json"):
     status = figures.main([
         "--timing", *[case(name) for name in timing],
         "--delay-corner", delay_corner,
@@ -30,6 +31,8 @@ def run(capsys, timing, route_log="route_clean.log", drc_report="drc_clean.rpt",
         "--route-log", case(route_log),
         "--drc-report", case(drc_report),
         "--antennas", case(antennas),
+        "--registers", case(registers),
+        "--copy-ports", case(copy_ports),
     ])
     output = capsys.readouterr()
     lines = output.out.splitlines()
@@ -142,10 +145,71 @@ def test_cut_antenna_report_refused():
         figures.antenna_violations(text("antennas_cut.log"))
 
 
+# Registers and area
+def test_area_read():
+    assert figures.design_area(text("registers_two_bits.log")) == 412
+
+
+def test_missing_area_refused():
+    with pytest.raises(figures.ReportError, match="design area"):
+        figures.design_area(text("registers_no_area.log"))
+
+
+def test_copies_grouped_by_bit():
+    groups = figures.copy_groups(figures.registers(text("registers_two_bits.log")))
+    assert sorted(groups) == ["next[1]$_DFF_PP1_", "now[0]$_DFF_PP0_"]
+    assert groups["now[0]$_DFF_PP0_"][1] == (3.0, 4.0)
+
+
+def test_closest_copies_in_both_orders():
+    for name in ("registers_two_bits.log", "registers_reordered.log"):
+        bit, distance = figures.closest_copies(figures.copy_groups(figures.registers(text(name))))
+        assert bit == "next[1]$_DFF_PP1_"
+        assert distance == pytest.approx(1.0)
+
+
+def test_merged_copy_refused():
+    with pytest.raises(figures.ReportError, match="not one in each of 3"):
+        figures.copy_groups(figures.registers(text("registers_merged.log")))
+
+
+def test_cut_register_list_refused():
+    with pytest.raises(figures.ReportError, match="cut short"):
+        figures.registers(text("registers_cut.log"))
+
+
+def test_garbled_register_line_refused():
+    with pytest.raises(figures.ReportError, match="unreadable register line"):
+        figures.registers(text("registers_garbled.log"))
+
+
+def test_plain_registers_from_the_copy_port():
+    assert figures.plain_registers(text("copy_two_bits.json")) == 2
+    assert figures.plain_registers(text("copy_three_bits.json")) == 3
+
+
+def test_copy_module_missing_refused():
+    with pytest.raises(figures.ReportError, match="expected one copy module"):
+        figures.plain_registers(text("copy_missing.json"))
+
+
+def test_garbled_copy_ports_refused():
+    with pytest.raises(figures.ReportError, match="can't be read"):
+        figures.plain_registers(text("registers_two_bits.log"))
+
+
+def test_register_count_must_match_the_rtl(capsys):
+    status, figure_lines, error = run(capsys, ["timing_slow.log"], copy_ports="copy_three_bits.json")
+    assert status == 1
+    assert figure_lines == []
+    assert "each copy holds 2 registers, but the RTL's copy has 3 bits" in error
+
+
 # Printed figures
 def test_figures_take_the_worst_corner(capsys):
     expected = ["setup_slack_ns = 0.900", "hold_slack_ns = 0.159", "violations = 0", "analog_delay_ns = 2.748",
-                "cosim_delay_ns = 3.500", "cosim_delay_margin_ns = 0.500"]
+                "cosim_delay_ns = 3.500", "cosim_delay_margin_ns = 0.500", "registers = 6", "plain_registers = 2",
+                "area_um2 = 412", "copy_distance_um = 1.00"]
     for order in (["timing_slow.log", "timing_fast.log"], ["timing_fast.log", "timing_slow.log"]):
         status, figure_lines, _ = run(capsys, order)
         assert status == 0
@@ -162,7 +226,7 @@ def test_delays_from_the_named_corner(capsys):
 def test_short_deck_delay_gives_negative_margin(capsys):
     status, figure_lines, _ = run(capsys, ["timing_slow.log"], deck="deck_short_delay.spice")
     assert status == 0
-    assert figure_lines[-1] == "cosim_delay_margin_ns = -2.900"
+    assert "cosim_delay_margin_ns = -2.900" in figure_lines
 
 
 def test_delay_corner_missing_prints_no_figure(capsys):

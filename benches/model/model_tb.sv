@@ -86,10 +86,10 @@ module model_tb;
   real sampled [$];
   int  closed;
 
-  always @(negedge dut.track) if (dut.controller.state == 2'd3) sampled.push_back(vd);
+  always @(negedge dut.track) if (dut.controller.voted.state == 2'd3) sampled.push_back(vd);
 
   always @(posedge clk) begin
-    if (dut.controller.state == 2'd3 && dut.controller.cycle == 4'd15) begin
+    if (dut.controller.voted.state == 2'd3 && dut.controller.voted.cycle == 4'd15) begin
       #1;
       $fdisplay(out_file, "%0d %.9f %0d %0d %0d", closed, sampled.pop_front(), code, valid, upset);
       closed++;

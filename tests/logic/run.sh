@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Controller bench and reset test
+# Controller bench, reset test and controller-upset bench
 set -uo pipefail
 
 cd "$(dirname "$0")/../.."
@@ -10,10 +10,11 @@ out=$(cd "$out" && pwd)
 params=$root/tests/cases/ideal_model.params
 sources=("$root/model/obelisk_adc_model.sv" "$root/rtl/sar_controller.sv")
 
-# Compile and run one testbench, then print its figure
-# Progress lines pass through as they come. Only the figure line, checked afterwards, may hold '='.
+# Compile and run one testbench, then print its figures
+# Progress lines pass through as they come. Only the figure lines, checked afterwards, may hold '='.
 run_bench() {
-  local top=$1 figure=$2 status line
+  local top=$1 status line figure
+  shift
   echo "logic: compiling $top"
   if ! iverilog -g2012 -o "$out/$top.vvp" -s "$top" "${sources[@]}" "$root/tests/logic/$top.sv" \
       > "$out/$top.compile.log" 2>&1; then
@@ -30,13 +31,27 @@ run_bench() {
     exit 1
   fi
 
-  line=$(grep -E "^$figure = [0-9]+$" "$out/$top.log")
-  if [ "$(printf '%s\n' "$line" | grep -c .)" -ne 1 ]; then
-    echo "logic: $top printed no single $figure line" >&2
-    exit 1
-  fi
-  echo "$line"
+  for figure in "$@"; do
+    line=$(grep -E "^$figure = [0-9]+$" "$out/$top.log")
+    if [ "$(printf '%s\n' "$line" | grep -c .)" -ne 1 ]; then
+      echo "logic: $top printed no single $figure line" >&2
+      exit 1
+    fi
+    echo "$line"
+  done
 }
 
-run_bench logic_tb failures
-run_bench reset_tb unknowns
+# Run the controller bench and reset test, or with 'upset' the controller-upset bench
+case "${1:-logic}" in
+  logic)
+    run_bench logic_tb failures
+    run_bench reset_tb unknowns
+    ;;
+  upset)
+    run_bench upset_tb injections wrong_words unrepaired analog_output_changes
+    ;;
+  *)
+    echo "logic: unknown bench ${1}" >&2
+    exit 1
+    ;;
+esac
