@@ -146,7 +146,7 @@ def controller(folder, revision):
             registers.append(match.groups())
         if line.startswith("double: "):
             fields = [field.strip() for field in line[len("double: "):].split(" | ")]
-            if len(fields) != 6:
+            if len(fields) != 5:
                 raise ReportError(f"unreadable double flip line: {line!r}")
             doubles.append(fields)
     if not complete(figures, ["injections", "wrong_words", "unrepaired", "analog_output_changes"]):
@@ -191,8 +191,8 @@ def controller(folder, revision):
         "scenario to its end. A close is listed where CODE, VALID or UPSET differ from the unstruck run,",
         "with the unstruck values after \"for\".",
         "",
-        "| Register bit | Frame | Cycle | Closes that differ | Looks with differing pins | Copies two edges later |",
-        "|---|---|---|---|---|---|",
+        "| Register bit | Flipped | Closes that differ | Looks with differing pins | Copies two edges later |",
+        "|---|---|---|---|---|",
     ]
     lines += ["| " + " | ".join(fields) + " |" for fields in doubles]
     lines += [

@@ -292,7 +292,7 @@ module upset_tb;
 
   // Two copies of one bit, flipped in the same cycle
   task automatic double_flip(input string register_name, input int offset, input int inject_edge);
-    string outcome, copies;
+    string outcome, copies, when;
     int bit_index;
     logic [7:0] shown_code, struck_code;
     logic shown_valid, shown_upset, struck_valid, struck_upset;
@@ -313,8 +313,10 @@ module upset_tb;
     if (outcome == "") outcome = " every close as unstruck;";
     if (repaired) copies = "agree";
     else copies = "differ";
-    $display("double: %s[%0d] | %0d | %0d | %s | %0d | %s", register_name, offset, frame_of(inject_edge),
-             cycle_of(inject_edge), outcome.substr(1, outcome.len() - 2), pin_looks, copies);
+    if (frame_of(inject_edge) == 0) when = $sformatf("wake-up, edge %0d after the release", inject_edge);
+    else when = $sformatf("frame %0d, cycle %0d", frame_of(inject_edge), cycle_of(inject_edge));
+    $display("double: %s[%0d] | %s | %s | %0d | %s", register_name, offset, when,
+             outcome.substr(1, outcome.len() - 2), pin_looks, copies);
   endtask
 
   // Inject every bit of every copy after every edge up to the end of frame 3
@@ -377,8 +379,8 @@ module upset_tb;
                register_injections[index], register_wrong[index], register_unrepaired[index]);
 
     // Record double flips in a few registers
-    // Each line gives the register bit, frame, cycle, the closes that differ, the looks at which
-    // the pins differ and whether the copies agree two edges later.
+    // Each line gives the register bit, when it is flipped, the closes that differ, the looks at
+    // which the pins differ and whether the copies agree two edges later.
     double_flip("state", 1, 10);
     double_flip("wake_count", 4, 20);
     double_flip("mode", 0, START_EDGE + 2);

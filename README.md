@@ -18,6 +18,11 @@ at the same DAC state in one of six spare cycles. A strike that is caught sets U
 correct word. A disagreement that repeats in the same sense is taken as offset, and the primary
 comparator's bit is used.
 
+The controller keeps every register three times, and each copy loads the vote of the three
+copies' next states, so a single upset in a controller register is outvoted at once and
+rewritten at the next edge. Its outputs come from voters, and no single register upset changes
+what the pins show.
+
 ## Block diagram
 
 ```
@@ -29,7 +34,7 @@ comparator's bit is used.
  VREF -[dac_driver units, 9 kOhm each]+   0.8 pF -|   CLKC - own clock buffer per comparator   |
         TOPP, TOPN -[top_switch]- VCM (0.625 VDD) -[cm_divider]- PDB                         |
  CLK, PD -[clock_gen]- CLK_INT, CLKC, top, input and driver phases                          |
- START ---------------[sar_controller, SystemVerilog in d_cosim] <-- DA, DB ----------------+
+ START -----[sar_controller, three voted copies, SystemVerilog in d_cosim] <-- DA, DB ------+
                         +-[line_driver]-> TRACK, CMP_EN, DAC[7:0], DAC_N[7:0]
                         +-> CODE[7:0], VALID, UPSET
 ```
@@ -64,7 +69,7 @@ R and C low, ff at 1.98 V and 125 C with R and C high, sf and fs), each with the
 full rules, LVS against `spice/cmp_pair.spice`, and the core's decision time on its extraction.
 `signoff/cdac.toml` does the same for the drawn capacitor array, with the departure of each bit's
 weight from its binary share as its row. Every converter bench simulates both drawn blocks as
-extracted (capacitance only). Five planted faults are patches that `signoff run` applies to a copy
+extracted (capacitance only). Six planted faults are patches that `signoff run` applies to a copy
 of the project, and each must turn a passing row into a failing one.
 
 | Patch | Fault | Row that fails |
@@ -74,6 +79,43 @@ of the project, and each must turn a passing row into a failing one.
 | `tests/faults/regular_vt_input_switch.patch` | input switch of regular-Vt devices | track_tau_spread |
 | `tests/faults/dummy_on_b1.patch` | the array's dummy unit wired to the B1 line, in layout and schematic alike | sndr, through the weights that the model bench extracts |
 | `tests/faults/unflagged_opposite_disagreement.patch` | the opposite disagreement taken as not DA without UPSET | logic_bench |
+| `tests/faults/unvoted_register.patch` | each copy of the spare-cycle count loads its own next state, not the vote | controller_unrepaired |
+
+## Hardened controller
+
+`rtl/sar_controller.sv` holds all 54 register bits of the controller (the power-down
+synchroniser, state, counters, SAR word and outputs) in one packed struct, and keeps three copies
+of it. Each copy has its own next-state logic and loads the bitwise majority of the three next
+states, so a copy that an upset flips is outvoted at the next edge and rewritten. TRACK, CMP_EN,
+the DAC word, CODE, VALID and UPSET come from voters on the three copies. Synthesis would merge
+three equal copies into one, so the copy module carries `keep_hierarchy`, and the flow checks
+that the routed block holds three times the 54 bits of one copy.
+
+| Figure | Hardened | Plain |
+|---|---|---|
+| registers | 162 | 57 |
+| cell area | 10768 um2 | 3412 um2 |
+| setup slack, ss_n40C_1v60 | 0.546 ns | 0.897 ns |
+| hold slack, worst of ff_n40C_1v95 and ff_100C_1v95 | 0.274 ns | 0.163 ns |
+| clock port to the slowest analog output, ss_n40C_1v60 | 3.475 ns (DAC7) | 2.763 ns (DAC7) |
+| closest two copies of one register bit | 2.72 um | |
+
+The hardened figures come from a flow run of revision 95a7ff1, and the plain ones from a flow run
+of revision 8a953d1, the last plain controller, both with `flow/run.sh` on this machine. The
+plain block held 57 registers for its 54 bits, because Yosys recoded its two state machines one-hot.
+The hardened copies keep the binary codes, because the state lives in the struct. The transistor
+benches run the controller's outputs 4 ns after the clock edge, above the hardened block's
+3.475 ns.
+
+The controller-upset bench (`tests/logic/upset_tb.sv`, bench `controller_upset`) runs the model
+with the controller inside and flips one bit of one copy after every edge from the power-down
+release to the end of the third frame, 14,094 flips in all, with strikes through the model's
+strike inputs in the first two frames so that the re-decision registers hold live values. No
+flip changed CODE, VALID, UPSET or an analog output, and every flipped copy was rewritten by the
+next edge. The vote can't mend two copies of one bit flipped in the same cycle, and one ion
+track across two neighbouring copies can do that: the placed block puts two copies of one bit as
+close as 2.72 um. `doc/controller_upsets.md` (from `make controller-upsets`) lists every register
+and what a few such double flips do to the words.
 
 ## Comparator core layout
 
@@ -140,6 +182,7 @@ make layout      # draws the comparator core and the array into build/layout/
 make layout-png  # draws doc/cmp_pair_layout.png and doc/cdac_layout.png from them
 make crossings   # each block's shortest bench at the crossing corners, outside CI, into doc/crossings.md
 make logic       # controller bench and reset test in Icarus
+make controller-upsets  # single and double register flips in the controller, into doc/controller_upsets.md
 make flow        # the controller through the stock OpenROAD flow, timed at four Liberty corners
 make linearity   # model ramp histogram at tt, nominal and with mismatch, into doc/linearity.md
 make upset-rate  # model false UPSET and lost words at every corner, into doc/upsets.md
@@ -161,11 +204,11 @@ that failed is listed in `signoff/pending`, which CI prints, and nothing is sign
 | `spice/` | one block a file: cmp_pair and strongarm, cdac, tgate, top_switch, dac_driver, cm_divider, clock_gen, line_driver, and the top level obelisk_adc |
 | `layout/` | the Magic scripts that draw cmp_pair and cdac, and the script that draws their pictures |
 | `crossings/` | the configuration of the crossing corners and the script that writes `doc/crossings.md` |
-| `rtl/` | the SAR controller and its d_cosim wrapper |
+| `rtl/` | the triplicated SAR controller and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model of the macro, with the controller RTL inside |
 | `benches/` | ngspice testbenches, the word decoder that reads their output, and the model bench (`benches/model/`) |
-| `flow/` | the controller's OpenROAD flow script, configuration, constraints and report parser |
+| `flow/` | the controller's OpenROAD flow script, configuration, constraints, register list and report parser |
 | `records/` | the configuration and report script of the model records outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | the controller bench and reset test, unit tests of the scripts, their cases, and the planted faults |
+| `tests/` | the controller bench, reset test and controller-upset bench, unit tests of the scripts, their cases, and the planted faults |
 | `doc/` | datasheet and its plots (`doc/plots.py`), design review, design failures, model records, crossing runs, bench CPU times and the core's layout picture |

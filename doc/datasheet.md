@@ -96,6 +96,22 @@ agrees. Over a slow full-scale ramp the model gives a false UPSET in 3.5 % of fr
 so count strikes from UPSET only against this background, and take VALID low as the only sign of
 a lost sample.
 
+### Upsets in the controller
+
+Every controller register is held three times and each copy loads the vote of the three next
+states, so an upset in one copy of any register changes nothing at the pins and is mended at
+the next rising edge. UPSET does not report it, because nothing goes wrong. In the
+controller_upset bench, one flip of one bit of one copy after every edge of a wake-up, idle
+cycles and three frames (14,094 flips, strikes in the first two frames) changed no CODE, VALID,
+UPSET, TRACK, CMP_EN or DAC bit, and every flipped copy agreed with the other two again by the
+next edge (`doc/controller_upsets.md`, from `make controller-upsets` at revision 95a7ff1).
+
+The vote fails when two copies of one bit are flipped in the same cycle. Then the flipped value
+wins, all three copies take it, and the frame can end with a wrong word and no flag, as the
+double flips in `doc/controller_upsets.md` show. In the routed controller the two nearest copies
+of one bit are 2.72 um apart, so a single ion track that crosses two neighbouring copies is the
+controller's remaining unflagged case.
+
 ## Characteristics
 
 Every figure below comes from the CI run of revision 808373c on 2026-12-22 (`.ci/run` on a clean
@@ -279,7 +295,22 @@ with temperature and the hot end is not the setup corner. At 1.95 V the hold sla
 at -40 C and 0.177 ns at 100 C. Both trends are read from the two ends of the kit's views, not
 from a view at 125 C.
 
-The transistor benches run the controller in d_cosim with its outputs 3.5 ns after the clock
+The transistor benches run the controller in d_cosim with its outputs 4 ns after the clock
 edge. The flow prints the delay from the clock port to each analog output of the routed block at
-ss_n40C_1v60, clock tree included, and the controller_output_delay row fails when the benches'
-delay is shorter than that figure or than the SDC's 3 ns.
+ss_n40C_1v60, clock tree and output voters included, and the controller_output_delay row fails
+when the benches' delay is shorter than that figure or than the SDC's 3 ns.
+
+The controller is triplicated (see the README's "Hardened controller"). The flow prints the
+routed block's register count, which must be three times the 54 bits of one copy, its cell area
+and the distance between the two nearest copies of one register bit.
+
+| Figure | Hardened | Plain (revision 8a953d1) |
+|---|---|---|
+| registers | 162 | 57 |
+| cell area | 10768 um2 | 3412 um2 |
+| setup slack, ss_n40C_1v60 | 0.546 ns | 0.897 ns |
+| hold slack | 0.274 ns (ff_n40C_1v95) | 0.163 ns (ff_n40C_1v95) |
+| clock port to the slowest analog output, ss_n40C_1v60 | 3.475 ns | 2.763 ns |
+
+The plain figures come from a flow run of revision 8a953d1, the last plain controller, whose 54
+bits became 57 registers because Yosys recoded its two state machines one-hot.

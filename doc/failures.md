@@ -16,6 +16,31 @@ as a .v file and checks afterwards that the library exists.
 **An unquoted d_cosim path was lowered in case and parsed as an expression.** The path in the
 top level is quoted.
 
+**The kept copies escaped SYNTH_KEEP_MODULES.** The hardened controller's copies must keep their
+hierarchy through synthesis, or Yosys merges three equal registers into one. The slang frontend
+names each instance's module apart (`sar_controller_copy$sar_controller.copies[0].copy`), so the
+flow's module list found no `sar_controller_copy` to keep. The copy module now carries the
+`keep_hierarchy` attribute in the RTL, and the flow counts 162 registers.
+
+**Icarus rejected the first hardened RTL.** It has no named assignment pattern for a packed
+struct, so the reset values are assigned field by field. It also warned on every field select
+of the struct in an always_comb block, so the next-state logic is a function.
+
+**The model testbench read controller registers that no longer exist.** model_tb took the frame
+state and cycle from `dut.controller.state` and `dut.controller.cycle`, which are now fields of
+three copies. The model bench failed to compile at every corner. model_tb reads them from the
+controller's vote.
+
+**The benches' controller delay left 25 ps of margin.** With the voters after the output
+registers and a tree for 162 flip-flops, the routed controller's worst delay from the clock port
+to an analog output at ss_n40C_1v60 rose from 2.763 ns to 3.475 ns (DAC7), against 3.5 ns in the
+benches. The benches now run the controller's outputs 4 ns after the edge, and edges_inner and
+edges_outer at ss_cold still give no wrong or differing code with it.
+
+**The first upset bench looked at the pins 1 ns after each edge only.** A double flip of VALID
+5 ns after the edge that raises it cut the pulse short and went unseen. The bench now looks
+1 ns after each edge and again 12 ns after it, after the flip.
+
 ## Comparator pair
 
 **Wrong decisions at 1 mV overdrive, from latch loading.** The first tdec runs missed the +1 mV
