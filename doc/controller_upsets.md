@@ -12,7 +12,7 @@ live values. After each flip the run goes on to the end of the next frame and co
 VALID and UPSET 1 ns and 12 ns after every edge with the unstruck run, and it checks two edges
 after the flip that the three copies agree. Power-down resets the model between injections.
 
-The run is that of `make controller-upsets` at revision 95a7ff1.
+The run is that of `make controller-upsets` at revision 4bfb706.
 
 | Figure | Value |
 |---|---|
@@ -50,19 +50,19 @@ neighbouring copies. The bench flips copies 0 and 1 of a few registers once each
 scenario to its end. A close is listed where CODE, VALID or UPSET differ from the unstruck run,
 with the unstruck values after "for".
 
-| Register bit | Frame | Cycle | Closes that differ | Looks with differing pins | Copies two edges later |
-|---|---|---|---|---|---|
-| state[1] | 0 | 0 | every close as unstruck | 58 | agree |
-| wake_count[4] | 0 | 0 | frame 1 CODE 0 VALID 0 UPSET 0 for CODE 130 VALID 1 UPSET 1; frame 3 CODE 77 VALID 0 UPSET 1 for CODE 45 VALID 1 UPSET 0; frame 4 CODE 45 VALID 0 UPSET 0 for CODE 200 VALID 1 UPSET 0 | 62 | agree |
-| mode[0] | 1 | 2 | every close as unstruck | 0 | agree |
-| first_da[0] | 1 | 8 | every close as unstruck | 0 | agree |
-| spares[0] | 1 | 5 | every close as unstruck | 0 | agree |
-| spares[2] | 2 | 10 | every close as unstruck | 0 | agree |
-| failed[0] | 2 | 14 | every close as unstruck | 0 | agree |
-| bit_index[0] | 3 | 4 | frame 3 CODE 48 VALID 1 UPSET 0 for CODE 45 VALID 1 UPSET 0 | 32 | agree |
-| cycle[3] | 3 | 2 | frame 3 CODE 130 VALID 0 UPSET 1 for CODE 45 VALID 1 UPSET 0; frame 4 CODE 45 VALID 0 UPSET 0 for CODE 200 VALID 1 UPSET 0 | 20 | agree |
-| dac[6] | 3 | 5 | frame 3 CODE 96 VALID 1 UPSET 0 for CODE 45 VALID 1 UPSET 0 | 32 | agree |
-| code[7] | 3 | 3 | every close as unstruck | 25 | agree |
-| valid[0] | 4 | 0 | every close as unstruck | 1 | agree |
+| Register bit | Flipped | Closes that differ | Looks with differing pins | Copies two edges later |
+|---|---|---|---|---|
+| state[1] | wake-up, edge 10 after the release | every close as unstruck | 58 | agree |
+| wake_count[4] | wake-up, edge 20 after the release | frame 1 CODE 0 VALID 0 UPSET 0 for CODE 130 VALID 1 UPSET 1; frame 3 CODE 77 VALID 0 UPSET 1 for CODE 45 VALID 1 UPSET 0; frame 4 CODE 45 VALID 0 UPSET 0 for CODE 200 VALID 1 UPSET 0 | 62 | agree |
+| mode[0] | frame 1, cycle 2 | every close as unstruck | 0 | agree |
+| first_da[0] | frame 1, cycle 8 | every close as unstruck | 0 | agree |
+| spares[0] | frame 1, cycle 5 | every close as unstruck | 0 | agree |
+| spares[2] | frame 2, cycle 10 | every close as unstruck | 0 | agree |
+| failed[0] | frame 2, cycle 14 | every close as unstruck | 0 | agree |
+| bit_index[0] | frame 3, cycle 4 | frame 3 CODE 48 VALID 1 UPSET 0 for CODE 45 VALID 1 UPSET 0 | 32 | agree |
+| cycle[3] | frame 3, cycle 2 | frame 3 CODE 130 VALID 0 UPSET 1 for CODE 45 VALID 1 UPSET 0; frame 4 CODE 45 VALID 0 UPSET 0 for CODE 200 VALID 1 UPSET 0 | 20 | agree |
+| dac[6] | frame 3, cycle 5 | frame 3 CODE 96 VALID 1 UPSET 0 for CODE 45 VALID 1 UPSET 0 | 32 | agree |
+| code[7] | frame 3, cycle 3 | every close as unstruck | 25 | agree |
+| valid[0] | frame 4, cycle 0 | every close as unstruck | 1 | agree |
 
 This file is written by records/report.py from the bench's log.
