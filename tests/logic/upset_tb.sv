@@ -36,7 +36,8 @@ module upset_tb;
   logic [7:0] code;
   logic       valid, upset;
 
-  // Inputs change only between frames, so tracking steps of a whole cycle are exact.
+  // Each frame's input is set at least a cycle before its sample and tracking takes 1 ns here, so
+  // tracking steps of a whole cycle give the samples that short steps give, in far fewer events.
   obelisk_adc_model #(.TRACK_STEP_NS(PERIOD)) dut (
     .vinp, .vinn, .vref, .vdd, .clk, .start, .pd, .strike_a, .strike_b, .code, .valid, .upset
   );
@@ -222,6 +223,8 @@ module upset_tb;
           if (copy_mask[copy_index]) flip(copy_index, bit_index);
       #7;
       look(inject_edge, edge_number, 1);
+      if (edge_number == inject_edge && !copies_differ())
+        $fatal(1, "upset: the flip of bit %0d after edge %0d left the copies equal", bit_index, inject_edge);
       if (inject_edge >= 0 && edge_number == inject_edge + 2 && copies_differ()) repaired = 1'b0;
     end
 

@@ -62,7 +62,8 @@ clocks after that.
 figure with its limit, corner, source and the CI run that made it, and its plots show the
 conversion timing, a caught strike, the transfer curve with DNL and INL, and the spectrum.
 `doc/linearity.md` and `doc/upsets.md` hold the model's ramp-histogram linearity and its false
-UPSET rate at every corner. `doc/crossings.md` holds the crossing corners (ss at 1.62 V and -40 C with
+UPSET rate at every corner, and `doc/controller_upsets.md` the controller's single and double
+register flips. `doc/crossings.md` holds the crossing corners (ss at 1.62 V and -40 C with
 R and C low, ff at 1.98 V and 125 C with R and C high, sf and fs), each with the run that made it. Rows not yet met are listed in `signoff/pending` with their reason.
 
 `signoff/cmp_pair.toml` judges the drawn core alone: DRC in the PDK's KLayout deck and in Magic's

@@ -240,6 +240,10 @@ PARAMETERS or by the plusarg `+obelisk_params=FILE`, and its noise seed from SEE
 `+obelisk_seed=N`. It stops with an error on an unknown name or a missing one. The model bench
 (`python3 benches/model/bench.py sndr`, run by `signoff run` at every corner) writes the file
 `obelisk_model.params` into its run folder. Use the file of the corner you simulate.
+The parameter TRACK_STEP_NS (0.1 ns) is the step with which the bottom plates follow the inputs
+while they track. Each step is exact for an input held through it, so a testbench whose inputs
+settle well before each sample can take longer steps and run faster, as the controller-upset
+bench does with whole cycles.
 
 | Parameter | Meaning | From |
 |---|---|---|
