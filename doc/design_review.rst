@@ -344,7 +344,8 @@ kit's MIM rules and a test extraction in Magic.
        power-down release to the end of the third frame, with strikes in frames 1 and 2 so that
        mode, spares, first_da, caught and failed hold live values. The planted fault
        ``unvoted_register`` leaves the spare count's copies unvoted and must fail
-       controller_unrepaired. ``make controller-upsets`` records double flips in
+       controller_unrepaired. In the CI run of revision 10bdacc both rows gave 0, and the fault
+       gave 981 unrepaired injections. ``make controller-upsets`` records double flips in
        ``doc/controller_upsets.md``.
    * - R6-2
      - high
@@ -377,7 +378,8 @@ kit's MIM rules and a test extraction in Magic.
        outside it, and the benches could pass on a delay shorter than the routed block's.
      - The flow prints the worst clock port to analog output delay at ss_n40C_1v60, and the
        benches' delay must be at least that and at least 3 ns. With the hardened controller the
-       routed block's worst delay rose from 2.763 ns to about 3.5 ns, so the benches' delay was
-       taken again from it and is now 4 ns.
+       routed block's worst delay rose from 2.763 ns to 3.475 ns (DAC7), so the benches' delay
+       was taken again from it and is now 4 ns, 0.525 ns above it in the CI run of revision
+       10bdacc.
      - ``flow`` (controller_output_delay, a project row at least 0); ``edges_outer`` and
        ``edges_inner`` at every corner with the 4 ns delay.

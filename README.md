@@ -101,8 +101,8 @@ that the routed block holds three times the 54 bits of one copy.
 | clock port to the slowest analog output, ss_n40C_1v60 | 3.475 ns (DAC7) | 2.763 ns (DAC7) |
 | closest two copies of one register bit | 2.72 um | |
 
-The hardened figures come from a flow run of revision 95a7ff1, and the plain ones from a flow run
-of revision 8a953d1, the last plain controller, both with `flow/run.sh` on this machine. The
+The hardened figures come from the flow bench of the CI run of revision 10bdacc, and the plain
+ones from a run of `flow/run.sh` at revision 8a953d1, the last plain controller. The
 plain block held 57 registers for its 54 bits, because Yosys recoded its two state machines one-hot.
 The hardened copies keep the binary codes, because the state lives in the struct. The transistor
 benches run the controller's outputs 4 ns after the clock edge, above the hardened block's
@@ -113,7 +113,7 @@ with the controller inside and flips one bit of one copy after every edge from t
 release to the end of the third frame, 14,094 flips in all, with strikes through the model's
 strike inputs in the first two frames so that the re-decision registers hold live values. No
 flip changed CODE, VALID, UPSET or an analog output, and every flipped copy was rewritten by the
-next edge. The vote can't mend two copies of one bit flipped in the same cycle, and one ion
+next edge (CI run of revision 10bdacc). The vote can't mend two copies of one bit flipped in the same cycle, and one ion
 track across two neighbouring copies can do that: the placed block puts two copies of one bit as
 close as 2.72 um. `doc/controller_upsets.md` (from `make controller-upsets`) lists every register
 and what a few such double flips do to the words.

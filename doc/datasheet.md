@@ -114,7 +114,7 @@ controller's remaining unflagged case.
 
 ## Characteristics
 
-Every figure below comes from the CI run of revision 808373c on 2026-12-22 (`.ci/run` on a clean
+Every figure below comes from the CI run of revision 10bdacc on 2026-12-23 (`.ci/run` on a clean
 clone, which runs `signoff run` on `signoff/obelisk.toml`, `signoff/cmp_pair.toml` and
 `signoff/cdac.toml`). Each is the worst over the corners that its row names, at the corner given.
 The five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot
@@ -123,7 +123,7 @@ comparator core and both capacitor arrays are their extractions from the drawn l
 (capacitance only), and every other block its schematic with junction areas and estimated wire
 loads. This source is written "extracted core and arrays" below. The model rows take every
 parameter from block runs of the same kind at the same corner. The controller's outputs reach
-the analog blocks 3.5 ns after the clock edge in every transistor bench.
+the analog blocks 4 ns after the clock edge in every transistor bench.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -139,9 +139,9 @@ the analog blocks 3.5 ns after the clock edge in every transistor bench.
 | model_agreement | at most 1 LSB | 0 LSB | all five | model and extracted core and arrays | agree |
 | logic_bench | 0 failed checks | 0 | once | controller RTL in Icarus | logic |
 | reset_unknowns | 0 | 0 of 14 outputs | once | controller RTL in Icarus | logic |
-| setup_slack | at least 0 ns | 0.897 ns | ss_n40C_1v60 (1.154 ns at ss_100C_1v60), 5 % derate | routed controller | flow |
-| hold_slack | at least 0 ns | 0.163 ns | ff_n40C_1v95 (0.177 ns at ff_100C_1v95), 5 % derate | routed controller | flow |
-| route_violations | 0 | 0 | once | routed controller | flow |
+| setup_slack | at least 0 ns | 0.546 ns | ss_n40C_1v60 (0.731 ns at ss_100C_1v60), 5 % derate | routed hardened controller | flow |
+| hold_slack | at least 0 ns | 0.274 ns | ff_n40C_1v95 (0.294 ns at ff_100C_1v95), 5 % derate | routed hardened controller | flow |
+| route_violations | 0 | 0 | once | routed hardened controller | flow |
 | pd_current (stretch) | at most 5 uA | 3.35 uA | ff_hot | extracted core and arrays | pdn |
 | strike_all_bits (stretch) | 0 missed | 0 | all five | extracted core and arrays | strike8 |
 | track_tau | at most 8 ns | 1.74 ns | ss_cold | extracted core and arrays | track |
@@ -158,7 +158,9 @@ the analog blocks 3.5 ns after the clock edge in every transistor bench.
 | kick_shift | at most 0.1 LSB | 0.067 LSB | ff_hot | extracted core and arrays | kick |
 | strike_false_upset | 0 | 0 | all five | extracted core and arrays | strike |
 | strike_regen | 0 missed | 0 | all five | extracted core and arrays | strike_regen |
-| controller_output_delay | at least 0 ns | 0.50 ns (3.5 ns in the benches against 2.763 ns to DAC7 and the SDC's 3 ns) | ss_n40C_1v60 | routed controller and top-level netlist | flow |
+| controller_output_delay | at least 0 ns | 0.525 ns (4 ns in the benches against 3.475 ns to DAC7 and the SDC's 3 ns) | ss_n40C_1v60 | routed hardened controller and top-level netlist | flow |
+| controller_wrong_words | 0 | 0 of 14,094 single flips | once | controller RTL in Icarus, model with an ideal parameter file | controller_upset |
+| controller_unrepaired | 0 | 0 of 14,094 single flips | once | controller RTL in Icarus, model with an ideal parameter file | controller_upset |
 | core_decision_time | at most 4 ns | 1.98 ns | ss_cold | extracted core alone | cmp_pair.toml |
 | weight_error | at most 0.1 LSB | 0.039 LSB | ff_hot (0.027 LSB at tt) | extracted array alone | cdac.toml |
 
@@ -169,8 +171,8 @@ extraction adds 999 fF of wiring capacitance. Its attenuation, the top-plate ste
 units over the bottom-plate step with the array alone, is 0.742 at tt.
 
 In every strike bench each strike starts 0.05 ns after the struck comparator's own clock passes
-VDD/2 (strike_regen: in regeneration, 0.17 to 0.43 ns after it), and each carries 99.7 to
-100.9 fC. In the strike bench the top plates differ by 20.6 to 21.0 mV at the struck decision.
+VDD/2 (strike_regen: in regeneration, 0.17 to 0.43 ns after it), and each carries 99.6 to
+100.9 fC. In the strike bench the top plates differ by 20.6 to 21.1 mV at the struck decision.
 
 In power-down at ff_hot, VDD supplies 3.11 uA and the reference sinks 0.23 uA, so the VREF source
 must be able to sink that current while PD is high. pd_current adds the two by magnitude.
@@ -294,9 +296,9 @@ decision-time limit, and the DAC word, TRACK and CMP_EN to leave within 3 ns of 
 edge, so that the drivers settle in the 12 ns left of the high half-cycle.
 
 The kit has no Liberty view above 100 C, so the range from 100 C to 125 C is not timed on the
-controller. At 1.60 V the setup slack is 0.897 ns at -40 C and 1.154 ns at 100 C, so it grows
-with temperature and the hot end is not the setup corner. At 1.95 V the hold slack is 0.163 ns
-at -40 C and 0.177 ns at 100 C. Both trends are read from the two ends of the kit's views, not
+controller. At 1.60 V the setup slack is 0.546 ns at -40 C and 0.731 ns at 100 C, so it grows
+with temperature and the hot end is not the setup corner. At 1.95 V the hold slack is 0.274 ns
+at -40 C and 0.294 ns at 100 C. Both trends are read from the two ends of the kit's views, not
 from a view at 125 C.
 
 The transistor benches run the controller in d_cosim with its outputs 4 ns after the clock
@@ -308,13 +310,14 @@ The controller is triplicated (see the README's "Hardened controller"). The flow
 routed block's register count, which must be three times the 54 bits of one copy, its cell area
 and the distance between the two nearest copies of one register bit.
 
-| Figure | Hardened | Plain (revision 8a953d1) |
+| Figure | Hardened (CI run of 10bdacc) | Plain (revision 8a953d1) |
 |---|---|---|
 | registers | 162 | 57 |
 | cell area | 10768 um2 | 3412 um2 |
 | setup slack, ss_n40C_1v60 | 0.546 ns | 0.897 ns |
 | hold slack | 0.274 ns (ff_n40C_1v95) | 0.163 ns (ff_n40C_1v95) |
 | clock port to the slowest analog output, ss_n40C_1v60 | 3.475 ns | 2.763 ns |
+| closest two copies of one register bit | 2.72 um | |
 
 The plain figures come from a flow run of revision 8a953d1, the last plain controller, whose 54
 bits became 57 registers because Yosys recoded its two state machines one-hot.
