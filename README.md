@@ -102,9 +102,9 @@ that the routed block holds three times the 54 bits of one copy.
 | closest two copies of one register bit | 2.72 um | |
 
 The hardened figures come from the flow bench of the CI run of revision 10bdacc, and the plain
-ones from a run of `flow/run.sh` at revision 8a953d1, the last plain controller. The
-plain block held 57 registers for its 54 bits, because Yosys recoded its two state machines one-hot.
-The hardened copies keep the binary codes, because the state lives in the struct. The transistor
+ones from a run of `flow/run.sh` at revision 8a953d1, the last plain controller. The plain block
+held 57 registers for its 54 bits, because Yosys recoded its two state machines one-hot. The
+hardened copies keep the binary codes, because the state lives in the struct. The transistor
 benches run the controller's outputs 4 ns after the clock edge, above the hardened block's
 3.475 ns.
 
@@ -112,11 +112,12 @@ The controller-upset bench (`tests/logic/upset_tb.sv`, bench `controller_upset`)
 with the controller inside and flips one bit of one copy after every edge from the power-down
 release to the end of the third frame, 14,094 flips in all, with strikes through the model's
 strike inputs in the first two frames so that the re-decision registers hold live values. No
-flip changed CODE, VALID, UPSET or an analog output, and every flipped copy was rewritten by the
-next edge (CI run of revision 10bdacc). The vote can't mend two copies of one bit flipped in the same cycle, and one ion
-track across two neighbouring copies can do that: the placed block puts two copies of one bit as
-close as 2.72 um. `doc/controller_upsets.md` (from `make controller-upsets`) lists every register
-and what a few such double flips do to the words.
+flip changed CODE, VALID, UPSET or an analog output, and every flipped copy agreed with the other
+two again two edges later (CI run of revision 10bdacc). The vote can't mend two copies of one bit
+flipped in the same cycle, and one ion track across two neighbouring copies can do that. The
+placed block puts two copies of one bit (DAC_N[3]) 2.72 um apart, and the flow places the copies
+with no constraint that keeps them apart. `doc/controller_upsets.md` (from `make
+controller-upsets`) lists every register and what a few such double flips do to the words.
 
 ## Comparator core layout
 

@@ -103,13 +103,13 @@ states, so an upset in one copy of any register changes nothing at the pins and 
 the next rising edge. UPSET does not report it, because nothing goes wrong. In the
 controller_upset bench, one flip of one bit of one copy after every edge of a wake-up, idle
 cycles and three frames (14,094 flips, strikes in the first two frames) changed no CODE, VALID,
-UPSET, TRACK, CMP_EN or DAC bit, and every flipped copy agreed with the other two again by the
-next edge (`doc/controller_upsets.md`, from `make controller-upsets` at revision 4bfb706).
+UPSET, TRACK, CMP_EN or DAC bit, and every flipped copy agreed with the other two again two
+edges later (`doc/controller_upsets.md`, from `make controller-upsets` at revision 4bfb706).
 
 The vote fails when two copies of one bit are flipped in the same cycle. Then the flipped value
 wins, all three copies take it, and the frame can end with a wrong word and no flag, as the
 double flips in `doc/controller_upsets.md` show. In the routed controller the two nearest copies
-of one bit are 2.72 um apart, so a single ion track that crosses two neighbouring copies is the
+of one bit (DAC_N[3]) are 2.72 um apart, so a single ion track that crosses two neighbouring copies is the
 controller's remaining unflagged case.
 
 ## Characteristics
