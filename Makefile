@@ -8,9 +8,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := cmp_pair cdac
+LAYOUT_CELLS := cmp_pair cdac tgate dac_driver top_switch
 
-.PHONY: build layout layout-png sim unit logic controller-upsets flow signoff test clean crossings linearity upset-rate datasheet-runs plots
+.PHONY: build layout layout-png sim unit logic controller-upsets flow signoff test clean crossings linearity upset-rate datasheet-runs plots strike-map trip-spread settling-record
 
 build: $(COSIM_LIB)
 
@@ -114,6 +114,39 @@ upset-rate:
 	done
 	python3 records/report.py upsets build/records/upsets --revision $(REVISION) > build/records/upsets.md
 	mv build/records/upsets.md doc/upsets.md
+
+# one 100 fC strike into each class of net, recorded in doc/strike_map.md
+# The decks run at tt two at a time, and the plates' deck once more at ss_cold.
+STRIKE_MAP_RUNS := strike_map_plates:tt strike_map_front:tt strike_map_comparators:tt strike_map_clocks:tt \
+	strike_map_plates:ss_cold
+
+strike-map:
+	rm -rf build/records/strike_map
+	mkdir -p build/records/strike_map
+	echo $(STRIKE_MAP_RUNS) | tr ' :' '\n ' | xargs -P 2 -n 2 sh -c \
+	  'start=$$(date +%s); signoff sim records/records.toml $$0 --corner $$1 --out build/records/strike_map/$$0_$$1 \
+	     > build/records/strike_map/$$0_$$1.log 2>&1; status=$$?; \
+	   echo "strike-map: $$0 at $$1 took $$(($$(date +%s) - start)) s, exit $$status" | tee -a build/records/strike_map/$$0_$$1.log; \
+	   exit $$status'
+	python3 records/report.py strike_map build/records/strike_map --revision $(REVISION) > build/records/strike_map.md
+	mv build/records/strike_map.md doc/strike_map.md
+
+# trip points with floating plates over 30 mismatch samples at tt, recorded in doc/trip_spread.md
+trip-spread: build layout
+	rm -rf build/records/trip_spread
+	signoff sim records/records.toml trip_spread --corner tt --samples 30 --out build/records/trip_spread/mismatch
+	python3 records/report.py trip_spread build/records/trip_spread --revision $(REVISION) > build/records/trip_spread.md
+	mv build/records/trip_spread.md doc/trip_spread.md
+
+# the settling bench at CI's tolerance and at reltol 1e-5, every corner, recorded in doc/settling.md
+settling-record: build layout
+	rm -rf build/records/settling
+	mkdir -p build/records/settling
+	for corner in $(RECORD_CORNERS); do echo settling $$corner; echo settling_fine $$corner; done | xargs -P 4 -n 2 sh -c \
+	  'signoff sim records/records.toml $$0 --corner $$1 --out build/records/settling/$$0_$$1 \
+	     > build/records/settling/$$0_$$1.log 2>&1 || { tail -n 20 build/records/settling/$$0_$$1.log; exit 1; }'
+	python3 records/report.py settling build/records/settling --revision $(REVISION) > build/records/settling.md
+	mv build/records/settling.md doc/settling.md
 
 # transistor and model runs at tt behind the datasheet's plots
 datasheet-runs: build layout

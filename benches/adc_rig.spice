@@ -12,7 +12,9 @@ rinn inn_src vinn 200
 
 * bit clock, 32 MHz, rising edges at 6.25 ns + k 31.25 ns
 * Power-down is released at 150 ns while the clock is low, so its first edge after release is at 162.5 ns.
-vclk clk_src 0 pulse(0 {vdd} 6.15n 200p 200p 15.425n 31.25n)
+* The settling bench holds every high phase clock_hold longer.
+.param clock_hold=0
+vclk clk_src 0 pulse(0 {vdd} 6.15n 200p 200p {15.425n + clock_hold} {31.25n + clock_hold})
 rclk clk_src clk 50
 rstart start_src start 50
 rpd pd_src pd 50

@@ -21,16 +21,16 @@ vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 save v(vdd) v(vref) v(pd) v(vinp) v(vinn) v(valid) v(upset) v(xadc.track) v(xadc.da) v(xadc.db)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xadc.topp) v(xadc.topn) v(xadc.top_en) v(xadc.top_enb)
-+ @m.xadc.xp.xtop.xmp.msky130_fd_pr__pfet_01v8[id] @m.xadc.xp.xtop.xmn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xadc.xn.xtop.xmp.msky130_fd_pr__pfet_01v8[id] @m.xadc.xn.xtop.xmn.msky130_fd_pr__nfet_01v8[id]
 tran 0.5n 4270n 0 0.5n
 
 * top plates and open top switches from the first sample on
 * The switch counts as open once its PMOS gate is within 5 % of VDD and its NMOS gate within 5 % of
-* VSS. The current is the net drain current of both devices out of each top plate.
+* VSS. switch_p and switch_n are the net drain current of every device of each top switch out of
+* its plate. The model bench saves and sums them from the top_switch subcircuit of the netlist
+* that the run simulates, whose fingers are named by the extraction.
 let open = (v(xadc.top_enb) gt 0.95 * supply) * (v(xadc.top_en) lt 0.05 * supply) * (time gt 1280n)
-let leak_p = open * abs(@m.xadc.xp.xtop.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xadc.xp.xtop.xmn.msky130_fd_pr__nfet_01v8[id])
-let leak_n = open * abs(@m.xadc.xn.xtop.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xadc.xn.xtop.xmn.msky130_fd_pr__nfet_01v8[id])
+let leak_p = open * abs(switch_p)
+let leak_n = open * abs(switch_n)
 let top_leak_na = 1e9 * max(vecmax(leak_p), vecmax(leak_n))
 let top_headroom_v = supply - max(vecmax(open * v(xadc.topp)), vecmax(open * v(xadc.topn)))
 print top_leak_na top_headroom_v

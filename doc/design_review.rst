@@ -383,3 +383,119 @@ kit's MIM rules and a test extraction in Magic.
        10bdacc.
      - ``flow`` (controller_output_delay, a project row at least 0); ``edges_outer`` and
        ``edges_inner`` at every corner with the 4 ns delay.
+
+Seventh round
+-------------
+
+The seventh round was held on the landed design with the comparator core and both arrays drawn
+and extracted, and the controller's outputs 3.5 ns after the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R7-1
+     - high
+     - The DAC does not settle before the comparators decide. In a bit-4 trial at ss_cold the
+       top-plate difference still moves about 0.1 mV/ns when the comparator clock rises and ends
+       about 0.5 mV from its settled value, so conversions 0.05 LSB short of a transition give
+       one code too many at ss_cold and fs, and with less controller delay the pair disagrees
+       and then agrees with no strike.
+     - The cause is the drawn array: its bottom-plate straps add 60 to 100 fF to the 180 fF of
+       unit capacitors on each driver unit, so each plate settled with 3.1 ns at ss_cold and
+       3.5 ns at ss_hot instead of 1.5 ns (``doc/failures.md``). Each driver unit is now two of
+       the first cut's units in parallel (4.5 kOhm, switches twice as wide), with the driver
+       enables and DAC line drivers doubled. The evaluation timing is unchanged.
+     - ``settling`` (settling_error, a project row at most 0.02 LSB at the comparator at every
+       corner, the controller's outputs 4 ns after the edge); ``conversion_edges_outer`` and
+       ``conversion_edges_inner`` in ``agree``; strike_false_upset in ``strike``.
+   * - R7-2
+     - high
+     - A strike into a net that both comparators read is neither caught nor harmless: 100 fC on
+       a floating top plate moves the code by 3 to 4 LSB with no flag, and the datasheet said
+       that a word with UPSET and VALID high is correct.
+     - A strike map records one 100 fC strike at the worst moment into each class of net, with
+       its outcome, code error and the diffusion and well area on the net. The top switch's
+       drains on TOP are shared between fingers (31.7 um2 of PMOS and 2.6 um2 of NMOS drain,
+       against 55.7 and 4.6 um2 in the first netlist). The datasheet's upset section says which
+       strikes UPSET covers and gives the unflagged cross-section.
+     - ``doc/strike_map.md`` from ``make strike-map``; the datasheet's upset section.
+   * - R7-3
+     - medium
+     - The trip points that the converter sees spread wider (about 3.0 mV sigma per comparator
+       at the pins) than the 2.35 mV that the datasheet took from ``offset.sp``.
+     - The datasheet gives the converter's trip-point spread from the floating-plate search
+       over 30 samples beside the offset row's figure, and says why the two differ.
+     - ``doc/trip_spread.md`` from ``make trip-spread``; ``conv6_mismatch``'s printed trip
+       points; the datasheet.
+
+Eighth round
+------------
+
+The eighth round was held on the plan for the settling repair and the drawn front end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R8-1
+     - high
+     - A settling row over every DAC step is set by the full-scale MSB trial, whose step is the
+       residue itself, and a settled value read later in the cycle holds the next evaluation's
+       kick, near what the default tolerance resolves.
+     - The row covers every trial after the MSB of conversions at +1.13 V and -1.13 V, and the
+       MSB trial half an LSB over mid-scale. The settled value is that of the same frames with
+       the clock held 30 ns longer, read at the held clock's rise, and the figure is shown again
+       at reltol 1e-5.
+     - ``settling`` at every corner; ``doc/settling.md`` from ``make settling-record``.
+   * - R8-2
+     - high
+     - A later start of evaluation moves every strike out of its source's window and makes the
+       SDC's DA and DB input delay and the model's evaluation start optimistic.
+     - Not taken: the repair gave the DAC more bandwidth, and the comparator clock still rises
+       at the falling CLK edge. With the SDC's 4 ns decision limit the routed controller's path
+       from DA to its registers (6.2 ns at ss_n40C_1v60) leaves about 4 ns for a later rise,
+       which would not have closed the row at ss_hot.
+     - The strike, strike8 and strike_regen windows, the SDC and the model are unchanged.
+   * - R8-3
+     - high
+     - The proposed block rows can't fail where their blocks fail the converter.
+     - dac_driver's row is its pull-up against its pull-down resistance through the poly
+       resistor, within 5 %, at tt, ss_cold, ff_hot, sf and fs. tgate's row is the spread of one
+       unit's on-resistance from 0.2 to 1.45 V at ss_cold, at most 2.5 kOhm: 0.7 ns less the
+       0.25 ns that the source, the top switch and VCM's recovery add, over the 179 fF that one
+       unit charges. The bottom-plate time constant fell by doubling each unit, so the switches'
+       share of the path, and with it the kick term, is unchanged. The planted layout fault ties
+       the tgate's well to its input.
+     - ``signoff/dac_driver.toml`` (ron_mismatch), ``signoff/tgate.toml`` (ron_spread),
+       ``kick``, and the fault ``tgate_well_on_input`` against track_off_leak.
+   * - R8-4
+     - high
+     - The top switch's steered n-well couples a strike onto TOP, and a well held by a minimum
+       switch recovers slowly.
+     - The top switch's well is tied through an 8 um PMOS to VDD while the switch is open, with
+       n-taps beside every finger, inside a VSS guard ring; the strike map counts the well in
+       the top plate's cross-section. Every steered well (tgate, dac_driver, top_switch) is its
+       own well inside a VSS guard ring.
+     - ``signoff/top_switch.toml`` (open_switch_leak at ff_low, with a 100 fC well strike
+       printed by its bench); ``doc/strike_map.md``.
+   * - R8-5
+     - medium
+     - Extraction keeps fingers, and the front end is about two thirds of the macro's
+       transistors, so extracted benches could run past 8 minutes.
+     - The driver's and the top switch's parallel fingers are merged after extraction
+       (``layout/merge_fingers.py``), each finger in the same width bin as its merged device,
+       and the tgate is drawn with single fingers, so the converter benches keep the
+       schematic's device count. The edge stimuli run inside ``agree`` beside one set of block
+       runs.
+     - CI time on a clean clone; ``doc/cpu_times.md``.

@@ -202,7 +202,298 @@ def controller(folder, revision):
     return "\n".join(lines) + "\n"
 
 
-RECORDS = {"linearity": linearity, "upsets": upsets, "controller": controller}
+MAP_FIELDS = ["class", "net", "moment", "polarity", "charge_fc", "code", "error_lsb", "valid", "upset", "outcome",
+              "n_um2", "p_um2", "well_um2", "well_source", "plate_mv", "settled_mv", "instances"]
+MAP_ORDER = ["top plate", "top switch well", "bottom plate", "input switch well", "DAC driver well", "DAC line",
+             "common mode", "comparator clock", "one comparator's clock", "latch output", "latch's other node",
+             "clock phase"]
+RUN_TIME = re.compile(r"^strike-map: (\w+) at (\w+) took (\d+) s, exit (\d+)$")
+
+
+def strike_map(folder, revision):
+    """The strike map's table, its unflagged cross-section and its runs, from the post logs of make strike-map."""
+    folder = Path(folder)
+    times = {}
+    for log in sorted(folder.glob("*.log")):
+        for line in log.read_text().splitlines():
+            match = RUN_TIME.match(line.strip())
+            if match:
+                times[(match[1], match[2])] = (int(match[3]), int(match[4]))
+    failed = [f"{bench} at {corner}" for (bench, corner), (_, status) in times.items() if status != 0]
+    if failed:
+        raise ReportError(f"runs that failed: {', '.join(failed)}")
+    rows, runs_seen = {}, []
+    for log in sorted(folder.glob("*/spec/*/*/post.log")):
+        corner, bench, run = log.parent.name, log.parent.parent.name, log.parents[3].name
+        figures, found = {}, []
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match[1]] = float(match[2])
+            if line.startswith("map: "):
+                fields = [field.strip() for field in line[len("map: "):].split(" | ")]
+                if len(fields) != len(MAP_FIELDS) or fields[0] not in MAP_ORDER:
+                    raise ReportError(f"{log}: unreadable map line: {line!r}")
+                found.append(dict(zip(MAP_FIELDS, fields)))
+        if "strikes" not in figures or len(found) != figures["strikes"]:
+            raise ReportError(f"{log} holds no finished run")
+        if (bench, corner) not in times:
+            raise ReportError(f"no run time for {bench} at {corner} in {folder}")
+        rows.setdefault(corner, []).extend(found)
+        runs_seen.append((bench, corner, run, times[(bench, corner)][0]))
+    if "tt" not in rows:
+        raise ReportError(f"no strike-map run at tt under {folder}")
+    if len(runs_seen) != len(times):
+        raise ReportError(f"{len(times)} runs timed under {folder} and {len(runs_seen)} with a post log")
+    for corner in rows:
+        rows[corner].sort(key=lambda row: MAP_ORDER.index(row["class"]))
+
+    def label(net):
+        return net.removeprefix("xadc.")
+
+    def area(row):
+        return float(row["n_um2"]) + float(row["p_um2"]) + float(row["well_um2"])
+
+    def table(corner):
+        lines = [
+            "| Class | Net | Moment | Polarity | Outcome | Code | Error (LSB) | TOPP - TOPN change, peak / left (mV) "
+            "| n diffusion (um2) | p diffusion (um2) | Well (um2) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for row in rows[corner]:
+            well = {"none": "", "estimate": f"{row['well_um2']} (estimate)"}.get(row["well_source"], row["well_um2"])
+            lines.append(f"| {row['class']} | {label(row['net'])} | {row['moment']} | {row['polarity']} | "
+                         f"{row['outcome']} | {row['code']} | {row['error_lsb']} | {row['plate_mv']} / "
+                         f"{row['settled_mv']} | {row['n_um2']} | {row['p_um2']} | {well} |")
+        return lines
+
+    def cross_section(corner):
+        """Unflagged nets, each top plate with its own side's top-switch well, and the sums.
+
+        The second sum counts every instance of each net's cell once, and a top-switch well once for
+        each top plate that brought it in."""
+        wells = {row["net"]: row for row in rows[corner] if row["class"] == "top switch well"}
+        counted, weights = {}, {}
+        for row in rows[corner]:
+            if row["outcome"].split(",")[0] != "unflagged":
+                continue
+            counted[row["net"]] = row
+            weights[row["net"]] = int(row["instances"])
+            if row["class"] == "top plate":
+                side = "xadc.xp.xtop.well" if row["net"] == "xadc.topp" else "xadc.xn.xtop.well"
+                if side not in wells:
+                    raise ReportError(f"no strike on {side} at {corner}, whose well counts with {row['net']}")
+                counted[side] = wells[side]
+                weights[side] = 1
+        groups, every = set(), 0.0
+        for net, row in counted.items():
+            group = (row["class"], net.rsplit(".", 1)[-1]) if weights[net] > 1 else net
+            if group not in groups:
+                groups.add(group)
+                every += area(row) * weights[net]
+        return counted, sum(area(row) for row in counted.values()), every
+
+    def classes(corner, outcome):
+        found = {}
+        for row in rows[corner]:
+            if row["outcome"].split(",")[0] == outcome:
+                nets = found.setdefault(row["class"], [])
+                if label(row["net"]) not in nets:
+                    nets.append(label(row["net"]))
+        return "; ".join(f"{name} ({', '.join(nets)})" for name, nets in found.items()) or "none"
+
+    counted, total, every = cross_section("tt")
+    lines = [
+        "# Strike map",
+        "",
+        "The two comparators of Obelisk-Twin catch a strike inside one of them: the pair disagrees, the bit",
+        "is decided again in a spare cycle and UPSET is set with the word. A strike on a net that both",
+        "comparators read, or on the parts that set up what they read, moves both alike, so the pair has",
+        "nothing to disagree on. This record strikes each class of net of the analog macro once with",
+        "100 fC (5 ps and 50 ps time constants) at the moment chosen as its worst, and gives the outcome,",
+        "the code error and the diffusion and well area on the net, so that you can weigh the cross-section",
+        "that gives a wrong word with no flag.",
+        "",
+        "## Stimulus",
+        "",
+        "Every frame converts the same input with START held high: vd = 210.9 mV, the middle of code 150.",
+        "The input lies half an LSB from both edges of its code, the widest margin any input has, so the",
+        "unstruck word does not rest on the comparators' offsets, noise or settling, and any wrong word is",
+        "the strike's doing. It lies 22.5 LSB above the MSB transition and far from both ends of the range,",
+        "so a shifted plate moves the code by its whole shift without clipping. The residues that the",
+        "comparators see for bits 7 to 0 are +22.5, -41.5, -9.5, +6.5, -1.5, +2.5, +0.5 and -0.5 LSB at the",
+        "pins (positive where the bit is 1), and one LSB at the pins is 6.6 mV at the comparator.",
+        "",
+        "Frame 1 is left alone and every later frame takes one strike. Each strike source is triggered by",
+        "the net that governs its moment: CLKC or the struck comparator's own clock for a decision, the",
+        "clock pin's falling edge for the controller's read edge, and TOP_ENB, DRV_EN or TRACK in the",
+        "sampling sequence. The trigger is delayed in the event domain, so a strike follows the comparator",
+        "clock if its rising edge moves later in the cycle. Each strike passes through a 0 V source, and a",
+        "run fails unless 100 fC (within 2 %) landed in the strike and in the whole run, the trigger's edge",
+        "lies where the delay puts it, the struck net moves the strike's way and no further than junctions",
+        "allow, and the net is a net of the simulated netlist.",
+        "",
+        "A strike on n diffusion or on an n-well collects electrons and draws charge from its net, and one on",
+        "p diffusion collects holes and pushes charge into it. A net with both is struck in the polarity that",
+        "moves it away from its level at that moment, and the top plates are struck both ways. Most strikes",
+        "whose effect decays are timed in the decision with the smallest residue that they push against",
+        "(bit 0 or bit 1, half an LSB), so that a disturbance of half an LSB at the comparator shows. The",
+        "table gives the peak change of TOPP - TOPN within 1 ns of the strike against the unstruck frame,",
+        "and the change left 0.5 ns before the clock edge that ends the strike's cycle. A transient peak of",
+        "X mV can move any decision whose residue at the comparator is smaller, so at another input the",
+        "same strike can give an error of up to about X / 6.6 LSB.",
+        "",
+        "A strike is caught when UPSET is set and the word is the unstruck one (or the frame gives no word",
+        "and UPSET is set), harmless when the word is the unstruck one and UPSET is low, and unflagged when",
+        "the word is wrong and UPSET is low. The diffusion is the sum of ad and as of every MOSFET terminal",
+        "on the net, through every instance of the netlist that the run simulated (extracted cells as",
+        "extracted), split into n and p. A well's area comes from its cell's layout log where the cell is",
+        "drawn, and otherwise from the schematic's estimate. Nets are named below the macro's instance.",
+        "",
+        "## Map at tt",
+        "",
+    ]
+    lines += table("tt")
+    for corner in sorted(rows):
+        if corner != "tt":
+            lines += ["", f"## Top plates and top-switch wells at {corner}", ""]
+            lines += table(corner)
+    lines += ["", "## Unflagged cross-section", ""]
+    if counted:
+        lines += [
+            f"At tt the nets whose strike gave a wrong word with no flag hold {total:.1f} um2 of diffusion and",
+            f"well: {', '.join(label(net) for net in counted)}. A top plate counts its own side's top-switch",
+            "well, because that well couples onto the plate. Counted over every instance of each of these",
+            "nets in the macro (all the input switches' wells, for example), on the assumption that each",
+            f"behaves like the one struck, the cross-section is {every:.1f} um2.",
+        ]
+    else:
+        lines.append("At tt no strike gave a wrong word with no flag.")
+    for corner in sorted(rows):
+        if corner != "tt":
+            counted_, total_, _ = cross_section(corner)
+            nets = ", ".join(label(net) for net in counted_) or "none"
+            lines += ["", f"At {corner}, among the nets struck there, {total_:.1f} um2 gave a wrong word with no "
+                          f"flag ({nets})."]
+    lines += [
+        "",
+        "## What UPSET covers",
+        "",
+        "UPSET can only flag a strike that makes the two comparators disagree. At tt it was set for the",
+        f"strikes into these classes: {classes('tt', 'caught')}. These left the word as it was:",
+        f"{classes('tt', 'harmless')}. These gave a wrong word with UPSET low: {classes('tt', 'unflagged')}.",
+        "A word with VALID and UPSET high is therefore correct for the strikes that UPSET covers, and a",
+        "word with UPSET low can still be wrong after a strike into a class of the last list.",
+        "",
+        "## Runs",
+        "",
+        f"The runs are those of `make strike-map` at revision {revision}, each `signoff sim",
+        "records/records.toml BENCH --corner CORNER` into its own folder, two at a time on one core each.",
+        "",
+        "| Bench | Corner | Folder | Run time (s) |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {bench} | {corner} | build/records/strike_map/{run} | {seconds} |"
+              for bench, corner, run, seconds in runs_seen]
+    lines += [
+        "",
+        "This file is generated: `make strike-map` writes it through `records/report.py strike_map` from",
+        "the runs' post logs.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sigma(values):
+    mean = sum(values) / len(values)
+    return mean, (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+
+
+def trip_spread(folder, revision):
+    samples = [(sample, figures) for _, corner, sample, figures in runs(folder, "trip_spread") if sample]
+    failed = [sample for sample, figures in samples if not complete(figures, ["trip_a_mv", "trip_b_mv"])]
+    done = [(sample, figures) for sample, figures in samples if complete(figures, ["trip_a_mv", "trip_b_mv"])]
+    if len(done) < 2:
+        raise ReportError(f"fewer than two finished samples of trip_spread under {folder}")
+    trip_a = [figures["trip_a_mv"] for _, figures in done]
+    trip_b = [figures["trip_b_mv"] for _, figures in done]
+    apart = [a - b for a, b in zip(trip_a, trip_b)]
+    lines = [
+        "# Trip points in the converter",
+        "",
+        "Each comparator's trip point is the input vd at the pins at which it flips in the MSB decision,",
+        "with the top plates floating after a sample as in a conversion, on the second of two decisions a",
+        "cycle apart (benches/model/trip.sp). It is searched in the converter's own netlist, so each",
+        "mismatch sample draws the values that the converter draws.",
+        "",
+        f"The runs are those of `make trip-spread` at revision {revision}: `signoff sim records/records.toml",
+        f"trip_spread --corner tt --samples {len(samples)}`, fixed seeds 1 to {len(samples)}, with the core,",
+        "the arrays and the front end extracted.",
+        "",
+        "| Sample | A (mV) | B (mV) | A - B (mV) |",
+        "|---|---|---|---|",
+    ]
+    for (sample, figures), difference in zip(done, apart):
+        lines.append(f"| {sample} | {figures['trip_a_mv']:+.3f} | {figures['trip_b_mv']:+.3f} | {difference:+.3f} |")
+    for sample in failed:
+        lines.append(f"| {sample} | the run failed and printed no figures (see its command.log) | | |")
+    rows = [("A", trip_a), ("B", trip_b), ("A - B", apart)]
+    lines += ["", "| Trip point | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |", "|---|---|---|---|---|"]
+    for name, values in rows:
+        mean, spread = sigma(values)
+        lines.append(f"| {name} | {mean:+.3f} | {spread:.3f} | {min(values):+.3f} | {max(values):+.3f} |")
+    lines += [
+        "",
+        "All figures are at the pins. This file is generated: `make trip-spread` writes it through",
+        "`records/report.py trip_spread` from the runs' command logs.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settling(folder, revision):
+    found = {}
+    for bench in ("settling", "settling_fine"):
+        for _, corner, _, figures in runs(folder, bench):
+            found[(bench, corner)] = figures
+    corners = [corner for corner in CORNER_ORDER if ("settling", corner) in found or ("settling_fine", corner) in found]
+    lines = [
+        "# DAC settling at the tolerance of CI and at reltol 1e-5",
+        "",
+        "The settling bench (benches/settling.py) converts +1.13 V, -1.13 V and half an LSB over",
+        "mid-scale twice, once with the bit clock as the converter sees it and once with every high half",
+        "cycle held 30 ns longer, and compares the top-plate difference at each comparator clock rise.",
+        "Its figure is the worst error, in LSB at the comparator, over every trial after the MSB of the",
+        "two full-scale frames and the MSB trial of the mid-scale frame.",
+        "",
+        f"The runs are those of `make settling-record` at revision {revision}: the settling bench of",
+        "signoff/obelisk.toml at the kit's tolerance, as CI runs it, and the same bench with reltol 1e-5",
+        "(settling_fine in records/records.toml), at every corner.",
+        "",
+        "| Corner | Error, CI tolerance (LSB) | Error, reltol 1e-5 (LSB) | MSB at mid-scale, CI tolerance (LSB) | MSB at mid-scale, reltol 1e-5 (LSB) |",
+        "|---|---|---|---|---|",
+    ]
+    names = ["settle_error_lsb", "msb_mid_error_lsb"]
+
+    def shown(bench, corner, name):
+        figures = found.get((bench, corner))
+        if figures is None:
+            return "not run"
+        if not complete(figures, names):
+            return "failed (see its command.log)"
+        return f"{figures[name]:.4f}"
+
+    for corner in corners:
+        lines.append(f"| {corner} | {shown('settling', corner, names[0])} | {shown('settling_fine', corner, names[0])} | "
+                     f"{shown('settling', corner, names[1])} | {shown('settling_fine', corner, names[1])} |")
+    lines += [
+        "",
+        "The limit is 0.02 LSB at the comparator. This file is generated: `make settling-record` writes",
+        "it through `records/report.py settling` from the runs' command logs.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+RECORDS = {"linearity": linearity, "upsets": upsets, "controller": controller, "strike_map": strike_map,
+           "trip_spread": trip_spread, "settling": settling}
 
 
 def main(arguments=None):

@@ -53,10 +53,10 @@ xtrk TRACK PD_N TRACK_N VDD VSS clock_gen_nand2 wn=1.26 wp=1.26 $ drives two gat
 * turn the drivers off first, on only after the input switches open
 xdrv TRACK_N IN_ENB PD_N DRIVE_N VDD VSS clock_gen_nand3 wn=2.52 wp=1.68 $ drives two chains, about 2.2 um2
 xdrv1 DRIVE_N DRIVE VDD VSS clock_gen_inv wn=0.42 wp=1.68 lp=0.25 $ third inversion
-xdrv2 DRIVE DRIVE_X VDD VSS clock_gen_inv wn=0.84 wp=1.68 $ taper 4
-xdrv3 DRIVE_X DRV_EN VDD VSS clock_gen_inv wn=1.5 wp=6 lp=0.25 $ 40 NMOS enable gates and well switches, about 0.1 pF
-xdrvb1 DRIVE_N DRIVE_Y VDD VSS clock_gen_inv wn=3 wp=12 lp=0.25 $ taper 3
-xdrvb2 DRIVE_Y DRV_ENB VDD VSS clock_gen_inv wn=20 wp=40 $ 40 LVT pull-up gates and their wells, about 2.8 pF
+xdrv2 DRIVE DRIVE_X VDD VSS clock_gen_inv wn=1.68 wp=3.36 $ taper 4
+xdrv3 DRIVE_X DRV_EN VDD VSS clock_gen_inv wn=3 wp=12 lp=0.25 $ 40 NMOS enable gates and well switches, about 0.2 pF
+xdrvb1 DRIVE_N DRIVE_Y VDD VSS clock_gen_inv wn=6 wp=24 lp=0.25 $ taper 3
+xdrvb2 DRIVE_Y DRV_ENB VDD VSS clock_gen_inv wn=40 wp=80 $ 40 LVT pull-up gates and their wells, about 5.5 pF
 
 * close the top switches once DRV_EN is low, open them first
 xtop TRACK_N DRV_EN TOP VDD VSS clock_gen_nor2 wn=0.84 wp=3.36 lp=0.25 $ drives two chains, its fall opens the top switches first

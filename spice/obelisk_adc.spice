@@ -90,22 +90,22 @@ aout [upset_d valid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d co
 * generator switch on the edges of a real gate, not on the bridge's ideal ramp.
 xline_track VDD VSS SAR_TRACK TRACK line_driver $ one gate input and the wire, about 23 fF
 xline_cmp_en VDD VSS SAR_CMP_EN CMP_EN line_driver $ one gate input and the wire, about 25 fF
-xline_dac7 VDD VSS SAR_DAC7 DAC7 line_driver wn1=2 wp1=8 wn2=6 wp2=24 $ eight driver units and the wire, about 290 fF
-xline_dac6 VDD VSS SAR_DAC6 DAC6 line_driver wn1=1.26 wp1=5 wn2=3.5 wp2=14 $ four driver units and the wire, about 150 fF
-xline_dac5 VDD VSS SAR_DAC5 DAC5 line_driver wn1=0.84 wp1=3.36 wn2=2 wp2=8 $ two driver units and the wire, about 86 fF
-xline_dac4 VDD VSS SAR_DAC4 DAC4 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dac3 VDD VSS SAR_DAC3 DAC3 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dac2 VDD VSS SAR_DAC2 DAC2 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dac1 VDD VSS SAR_DAC1 DAC1 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dac0 VDD VSS SAR_DAC0 DAC0 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dacn7 VDD VSS SAR_DACN7 DACN7 line_driver wn1=2 wp1=8 wn2=6 wp2=24 $ eight driver units and the wire, about 290 fF
-xline_dacn6 VDD VSS SAR_DACN6 DACN6 line_driver wn1=1.26 wp1=5 wn2=3.5 wp2=14 $ four driver units and the wire, about 150 fF
-xline_dacn5 VDD VSS SAR_DACN5 DACN5 line_driver wn1=0.84 wp1=3.36 wn2=2 wp2=8 $ two driver units and the wire, about 86 fF
-xline_dacn4 VDD VSS SAR_DACN4 DACN4 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dacn3 VDD VSS SAR_DACN3 DACN3 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dacn2 VDD VSS SAR_DACN2 DACN2 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dacn1 VDD VSS SAR_DACN1 DACN1 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
-xline_dacn0 VDD VSS SAR_DACN0 DACN0 line_driver wn2=1.5 wp2=6 $ one driver unit and the wire, about 53 fF
+xline_dac7 VDD VSS SAR_DAC7 DAC7 line_driver wn1=4 wp1=16 wn2=12 wp2=48 $ eight driver units and the wire, about 560 fF
+xline_dac6 VDD VSS SAR_DAC6 DAC6 line_driver wn1=2.52 wp1=10 wn2=7 wp2=28 $ four driver units and the wire, about 290 fF
+xline_dac5 VDD VSS SAR_DAC5 DAC5 line_driver wn1=1.68 wp1=6.72 wn2=4 wp2=16 $ two driver units and the wire, about 150 fF
+xline_dac4 VDD VSS SAR_DAC4 DAC4 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dac3 VDD VSS SAR_DAC3 DAC3 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dac2 VDD VSS SAR_DAC2 DAC2 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dac1 VDD VSS SAR_DAC1 DAC1 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dac0 VDD VSS SAR_DAC0 DAC0 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dacn7 VDD VSS SAR_DACN7 DACN7 line_driver wn1=4 wp1=16 wn2=12 wp2=48 $ eight driver units and the wire, about 560 fF
+xline_dacn6 VDD VSS SAR_DACN6 DACN6 line_driver wn1=2.52 wp1=10 wn2=7 wp2=28 $ four driver units and the wire, about 290 fF
+xline_dacn5 VDD VSS SAR_DACN5 DACN5 line_driver wn1=1.68 wp1=6.72 wn2=4 wp2=16 $ two driver units and the wire, about 150 fF
+xline_dacn4 VDD VSS SAR_DACN4 DACN4 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dacn3 VDD VSS SAR_DACN3 DACN3 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dacn2 VDD VSS SAR_DACN2 DACN2 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dacn1 VDD VSS SAR_DACN1 DACN1 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
+xline_dacn0 VDD VSS SAR_DACN0 DACN0 line_driver wn1=0.84 wp1=3.36 wn2=3 wp2=12 $ one driver unit and the wire, about 86 fF
 
 * estimated wire loads
 * Control lines from the controller to the array, about 20 fF each (estimate).

@@ -35,6 +35,7 @@ STIMULI = {
     "edges_inner": ("benches/edges_inner.sp",
                     [0.6023438, -0.6023438, 0.5976562, -0.5976562, 0.3023438, 0.2976562]),
 }
+AGREE_STIMULI = ["conv6", "edges_outer", "edges_inner"]
 LEVEL_TOLERANCE_LSB = 0.05
 MODEL_LIMIT_S = 900
 
@@ -334,14 +335,65 @@ def sndr(corner, params_path):
     return figures
 
 
+def top_switch_current(netlist, side):
+    """ngspice's expression for the net device current out of TOP through one side's top switch.
+
+    The devices are read from the top_switch subcircuit that the run simulates, so that the same
+    deck serves the schematic and the extracted fingers, whose names and orientations differ."""
+    found = re.search(r"^\.subckt\s+top_switch\s+(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError("the simulated netlist holds no top_switch subcircuit")
+    lines = found.group(1).replace("\n+", " ").split("\n")
+    ports = lines[0].split()
+    if "TOP" not in ports:
+        raise BenchError("the top_switch subcircuit has no TOP port")
+    terms = []
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX" or len(fields) < 6:
+            continue
+        name, drain, source, model = fields[0].lower(), fields[1], fields[3], fields[5].lower()
+        if not model.startswith("sky130_fd_pr__") or "fet" not in model:
+            raise BenchError(f"top_switch holds an instance {fields[0]} of {fields[5]}, not a MOSFET")
+        probe = f"@m.xadc.{side}.xtop.{name}.m{model}[id]"
+        if drain == "TOP":
+            terms.append(f"+ {probe}")
+        elif source == "TOP":
+            terms.append(f"- {probe}")
+    if not terms:
+        raise BenchError("no device of top_switch has a terminal on TOP")
+    return terms
+
+
+def with_top_switch_currents(text, netlist):
+    """The deck with each top switch's net device current out of its plate saved and named switch_p, switch_n."""
+    sides = {"switch_p": top_switch_current(netlist, "xp"), "switch_n": top_switch_current(netlist, "xn")}
+    probes = [term[2:] for terms in sides.values() for term in terms]
+    start = text.find("\n.control\n")
+    run = text.find("\ntran ", start)
+    if start < 0 or run < 0:
+        raise BenchError("the deck has no control section with a transient to measure the top switches in")
+    lets = "\n".join(f"let {name} = {' '.join(terms).removeprefix('+ ')}" for name, terms in sides.items())
+    end_of_run = text.find("\n", run + 1)
+    return (text[:run] + "\nsave " + " ".join(probes) + text[run:end_of_run + 1] + lets + "\n"
+            + text[end_of_run + 1:])
+
+
 class Transistors:
     """One transistor run of a stimulus deck, its words as words.py reads them, and its log."""
 
     def __init__(self, corner, stimulus, drawn=False):
         deck, self.levels = STIMULI[stimulus]
         text = compose(corner, ROOT / deck)
+        if stimulus == "edges_outer":
+            text = with_top_switch_currents(text, corner.netlist.read_text())
+
+        # keep each stimulus's words apart, since the runs share the corner's folder
+        if text.count("wrdata words.txt ") != 1:
+            raise BenchError(f"{deck} does not write words.txt once")
+        text = text.replace("wrdata words.txt ", f"wrdata {stimulus}_words.txt ")
         self.log = ngspice(corner, stimulus, with_drawn_values(text) if drawn else text)
-        self.frames = words.frames(words.read_table(corner.folder / "words.txt"), measure.PERIOD)
+        self.frames = words.frames(words.read_table(corner.folder / f"{stimulus}_words.txt"), measure.PERIOD)
         words.expect_frames(self.frames, len(self.levels))
 
     def printed(self, name):
@@ -427,28 +479,34 @@ def upsets(corner, params, params_path):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Run the model bench at the corner that signoff sets.")
-    parser.add_argument("mode", choices=["sndr", "agree", "edges_outer", "edges_inner", "conv6_mismatch", "ramp",
-                                         "upset"])
+    parser.add_argument("mode", choices=["sndr", "agree", "conv6_mismatch", "ramp", "upset", "trip"])
     options = parser.parse_args(arguments)
     try:
         corner = Corner()
         print(f"model: corner {corner.name}, VDD {corner.vdd} V, {corner.temp} C", flush=True)
         # A nominal run of conv6_mismatch has no draws to match, so it runs as agree does.
         sample = options.mode == "conv6_mismatch" and corner.mismatch
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        if options.mode == "trip":
+            floating = Floating(corner)
+            print(f"trip_a_mv = {floating.trip_a * 1e3:.4f}")
+            print(f"trip_b_mv = {floating.trip_b * 1e3:.4f}")
+            return 0
+        # The transistor runs are the long ones, so the block runs go beside them. agree converts
+        # the conv6 stimulus and both edge stimuli, each in its own run, against one set of block runs.
+        stimuli = AGREE_STIMULI if options.mode == "agree" else ["conv6"]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(stimuli)) as pool:
             if options.mode in ("sndr", "ramp", "upset"):
                 params = model_parameters(corner, pool)
             else:
-                # The transistor run is the long one, so the block runs go beside it.
-                stimulus = {"agree": "conv6", "conv6_mismatch": "conv6"}.get(options.mode, options.mode)
-                running = pool.submit(Transistors, corner, stimulus, sample)
+                running = {stimulus: pool.submit(Transistors, corner, stimulus, sample) for stimulus in stimuli}
                 if sample:
                     params, floating = sample_parameters(corner)
                 else:
                     params = model_parameters(corner)
-                circuit = running.result()
+                circuits = {stimulus: run.result() for stimulus, run in running.items()}
         if sample:
-            checked = measure.same_draws(measure.drawn_values(circuit.log), measure.drawn_values(floating.log))
+            checked = measure.same_draws(measure.drawn_values(circuits["conv6"].log),
+                                         measure.drawn_values(floating.log))
             print(f"model: the {checked} drawn values of trip.sp's devices are the converter's", flush=True)
 
         params_path = write_parameters(corner, params)
@@ -458,15 +516,27 @@ def main(arguments=None):
             figures = linearity(corner, params_path)
         elif options.mode == "upset":
             figures = upsets(corner, params, params_path)
+        elif options.mode == "agree":
+            figures = {}
+            for stimulus, circuit in circuits.items():
+                print(f"model: {stimulus}", flush=True)
+                words.show(circuit.frames)
+                converted = words.conversion(circuit.frames, len(circuit.levels))
+                agreed = agreement(corner, params, circuit, stimulus)
+                if stimulus == "conv6":
+                    figures.update(max_lsb=agreed["max_lsb"], model_diff_codes=agreed["model_diff_codes"])
+                    continue
+                prefix = stimulus.split("_")[1]
+                figures[f"{prefix}_wrong_codes"] = converted["wrong_codes"]
+                figures[f"{prefix}_model_diff_codes"] = agreed["model_diff_codes"]
+                if stimulus == "edges_outer":
+                    figures["outer_top_leak_na"] = circuit.printed("top_leak_na")
+                    figures["outer_top_headroom_v"] = circuit.printed("top_headroom_v")
         else:
+            circuit = circuits["conv6"]
             words.show(circuit.frames)
             figures = words.conversion(circuit.frames, len(circuit.levels))
-            if options.mode == "edges_outer":
-                figures["top_leak_na"] = circuit.printed("top_leak_na")
-                figures["top_headroom_v"] = circuit.printed("top_headroom_v")
-            agreed = agreement(corner, params, circuit, stimulus)
-            if options.mode == "agree":
-                figures = {"max_lsb": agreed["max_lsb"]}
+            agreed = agreement(corner, params, circuit, "conv6")
             figures["model_diff_codes"] = agreed["model_diff_codes"]
             if sample:
                 figures["trip_a_mv"] = floating.trip_a * 1e3

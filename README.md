@@ -58,6 +58,56 @@ clocks after that.
 
 ## Results
 
+<!-- results table: written by doc/results.py from report.json; do not edit by hand -->
+
+Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean clone).
+
+| Configuration | Row | Figure | Limit | Worst corner | Status |
+|---|---|---|---|---|---|
+| obelisk | conversion_typ | 0 LSB | at most 1 | tt | pass |
+| obelisk | conversion | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | strike_caught | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | strike_code | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | offset_difference | 2.653351 mV | at most 6 | tt, sigma of 30 samples | pass |
+| obelisk | decision_time | 1.97652 ns | at most 4 | ss_cold (worst of 2) | pass |
+| obelisk | wakeup | 1.57925 us | at most 2 | tt (worst of 5) | pass |
+| obelisk | power | 107.2724 uW | at most 350 | tt | pass |
+| obelisk | sndr | 49.3411 dB | at least 46 | ss_cold (worst of 5) | pass |
+| obelisk | model_agreement | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | logic_bench | 0 | at most 0 | tt | pass |
+| obelisk | reset_unknowns | 0 | at most 0 | tt | pass |
+| obelisk | setup_slack | 0.546 ns | at least 0 | tt | pass |
+| obelisk | hold_slack | 0.274 ns | at least 0 | tt | pass |
+| obelisk | route_violations | 0 | at most 0 | tt | pass |
+| obelisk | track_tau | 1.74176 ns | at most 8 | ss_cold (worst of 5) | pass |
+| obelisk | track_tau_spread | 0.498154 ns | at most 0.7 | ss_cold (worst of 5) | pass |
+| obelisk | track_top_peak | -0.403705 V | at most 0.3 | ss_cold (worst of 5) | pass |
+| obelisk | track_off_leak | 0.252004 uA | at most 1 | ff_low (worst of 5) | pass |
+| obelisk | conversion_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | conversion_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | conversion_mismatch | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | model_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | model_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | model_mismatch | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | top_switch_leak | 2.02316 nA | at most 20 | ff_low (worst of 5) | pass |
+| obelisk | kick_shift | 0.0666667 LSB | at most 0.1 | ff_hot (worst of 5) | pass |
+| obelisk | strike_false_upset | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | controller_output_delay | 0.525 ns | at least 0 | tt | pass |
+| obelisk | controller_wrong_words | 0 | at most 0 | tt | pass |
+| obelisk | controller_unrepaired | 0 | at most 0 | tt | pass |
+| obelisk | strike_regen | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | verdict | PASS | | | |
+| cmp_pair | drc of cmp_pair | no violation |  |  | pass |
+| cmp_pair | lvs of cmp_pair | 62 devices and 7 ports match |  |  | pass |
+| cmp_pair | core_decision_time | 1.97623 ns | at most 4 | ss_cold | pass |
+| cmp_pair | verdict | PASS | | | |
+| cdac | drc of cdac | no violation |  |  | pass |
+| cdac | lvs of cdac | 342 devices and 11 ports match |  |  | pass |
+| cdac | weight_error | 0.0392603 LSB | at most 0.1 | ff_hot (worst of 3) | pass |
+| cdac | verdict | PASS | | | |
+
+<!-- end of results table -->
+
 `doc/datasheet.md` is the user guide of the macro. Its characteristics table gives every row's
 figure with its limit, corner, source and the CI run that made it, and its plots show the
 conversion timing, a caught strike, the transfer curve with DNL and INL, and the spectrum.

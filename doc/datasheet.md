@@ -125,44 +125,55 @@ loads. This source is written "extracted core and arrays" below. The model rows 
 parameter from block runs of the same kind at the same corner. The controller's outputs reach
 the analog blocks 4 ns after the clock edge in every transistor bench.
 
-| Row | Limit | Figure | Corner | Source | Bench |
+<!-- results table: written by doc/results.py from report.json; do not edit by hand -->
+
+Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean clone).
+
+| Configuration | Row | Figure | Limit | Worst corner | Status |
 |---|---|---|---|---|---|
-| conversion_typ | at most 1 LSB | 0 LSB | tt | extracted core and arrays | conv6 |
-| conversion | at most 1 LSB | 0 LSB | all five | extracted core and arrays | conv6 |
-| strike_caught | 0 missed | 0 | all five | extracted core and arrays | strike |
-| strike_code | at most 1 LSB | 0 LSB | all five | extracted core and arrays | strike |
-| offset_difference | sigma at most 6 mV | 2.65 mV | tt, 30 samples | extracted core and arrays | offset |
-| decision_time | at most 4 ns | 1.98 ns | ss_cold (1.55 ns at ss_hot) | extracted core and arrays | tdec |
-| wakeup | at most 2 us | 1.579 us | all five | extracted core and arrays | wake |
-| power | at most 350 uW | 107.3 uW | tt | extracted core and arrays | conv6 |
-| sndr | at least 46 dB | 49.34 dB | ss_cold (49.44 dB at tt) | model | model |
-| model_agreement | at most 1 LSB | 0 LSB | all five | model and extracted core and arrays | agree |
-| logic_bench | 0 failed checks | 0 | once | controller RTL in Icarus | logic |
-| reset_unknowns | 0 | 0 of 14 outputs | once | controller RTL in Icarus | logic |
-| setup_slack | at least 0 ns | 0.546 ns | ss_n40C_1v60 (0.731 ns at ss_100C_1v60), 5 % derate | routed hardened controller | flow |
-| hold_slack | at least 0 ns | 0.274 ns | ff_n40C_1v95 (0.294 ns at ff_100C_1v95), 5 % derate | routed hardened controller | flow |
-| route_violations | 0 | 0 | once | routed hardened controller | flow |
-| pd_current (stretch) | at most 5 uA | 3.35 uA | ff_hot | extracted core and arrays | pdn |
-| strike_all_bits (stretch) | 0 missed | 0 | all five | extracted core and arrays | strike8 |
-| track_tau | at most 8 ns | 1.74 ns | ss_cold | extracted core and arrays | track |
-| track_tau_spread | at most 0.7 ns | 0.50 ns | ss_cold | extracted core and arrays | track |
-| track_top_peak | at most 0.3 V above VDD | 0.40 V below VDD | ss_cold | extracted core and arrays | track |
-| track_off_leak | at most 1 uA | 0.25 uA | ff_low | extracted core and arrays | track |
-| conversion_edges_outer | 0 wrong codes | 0 | all five | extracted core and arrays | edges_outer |
-| conversion_edges_inner | 0 wrong codes | 0 | all five | extracted core and arrays | edges_inner |
-| conversion_mismatch | at most 1 LSB | 0 LSB in every sample | tt, 5 samples | extracted core and arrays | conv6_mismatch |
-| model_edges_outer | 0 differing codes | 0 | all five | model and extracted core and arrays | edges_outer |
-| model_edges_inner | 0 differing codes | 0 | all five | model and extracted core and arrays | edges_inner |
-| model_mismatch | 0 differing codes | 0 in every sample | tt, 5 samples | model and extracted core and arrays | conv6_mismatch |
-| top_switch_leak | at most 20 nA | 2.02 nA | ff_low | extracted core and arrays | edges_outer |
-| kick_shift | at most 0.1 LSB | 0.067 LSB | ff_hot | extracted core and arrays | kick |
-| strike_false_upset | 0 | 0 | all five | extracted core and arrays | strike |
-| strike_regen | 0 missed | 0 | all five | extracted core and arrays | strike_regen |
-| controller_output_delay | at least 0 ns | 0.525 ns (4 ns in the benches against 3.475 ns to DAC7 and the SDC's 3 ns) | ss_n40C_1v60 | routed hardened controller and top-level netlist | flow |
-| controller_wrong_words | 0 | 0 of 14,094 single flips | once | controller RTL in Icarus, model with an ideal parameter file | controller_upset |
-| controller_unrepaired | 0 | 0 of 14,094 single flips | once | controller RTL in Icarus, model with an ideal parameter file | controller_upset |
-| core_decision_time | at most 4 ns | 1.98 ns | ss_cold | extracted core alone | cmp_pair.toml |
-| weight_error | at most 0.1 LSB | 0.039 LSB | ff_hot (0.027 LSB at tt) | extracted array alone | cdac.toml |
+| obelisk | conversion_typ | 0 LSB | at most 1 | tt | pass |
+| obelisk | conversion | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | strike_caught | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | strike_code | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | offset_difference | 2.653351 mV | at most 6 | tt, sigma of 30 samples | pass |
+| obelisk | decision_time | 1.97652 ns | at most 4 | ss_cold (worst of 2) | pass |
+| obelisk | wakeup | 1.57925 us | at most 2 | tt (worst of 5) | pass |
+| obelisk | power | 107.2724 uW | at most 350 | tt | pass |
+| obelisk | sndr | 49.3411 dB | at least 46 | ss_cold (worst of 5) | pass |
+| obelisk | model_agreement | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | logic_bench | 0 | at most 0 | tt | pass |
+| obelisk | reset_unknowns | 0 | at most 0 | tt | pass |
+| obelisk | setup_slack | 0.546 ns | at least 0 | tt | pass |
+| obelisk | hold_slack | 0.274 ns | at least 0 | tt | pass |
+| obelisk | route_violations | 0 | at most 0 | tt | pass |
+| obelisk | track_tau | 1.74176 ns | at most 8 | ss_cold (worst of 5) | pass |
+| obelisk | track_tau_spread | 0.498154 ns | at most 0.7 | ss_cold (worst of 5) | pass |
+| obelisk | track_top_peak | -0.403705 V | at most 0.3 | ss_cold (worst of 5) | pass |
+| obelisk | track_off_leak | 0.252004 uA | at most 1 | ff_low (worst of 5) | pass |
+| obelisk | conversion_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | conversion_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | conversion_mismatch | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | model_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | model_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | model_mismatch | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | top_switch_leak | 2.02316 nA | at most 20 | ff_low (worst of 5) | pass |
+| obelisk | kick_shift | 0.0666667 LSB | at most 0.1 | ff_hot (worst of 5) | pass |
+| obelisk | strike_false_upset | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | controller_output_delay | 0.525 ns | at least 0 | tt | pass |
+| obelisk | controller_wrong_words | 0 | at most 0 | tt | pass |
+| obelisk | controller_unrepaired | 0 | at most 0 | tt | pass |
+| obelisk | strike_regen | 0 | at most 0 | tt (worst of 5) | pass |
+| obelisk | verdict | PASS | | | |
+| cmp_pair | drc of cmp_pair | no violation |  |  | pass |
+| cmp_pair | lvs of cmp_pair | 62 devices and 7 ports match |  |  | pass |
+| cmp_pair | core_decision_time | 1.97623 ns | at most 4 | ss_cold | pass |
+| cmp_pair | verdict | PASS | | | |
+| cdac | drc of cdac | no violation |  |  | pass |
+| cdac | lvs of cdac | 342 devices and 11 ports match |  |  | pass |
+| cdac | weight_error | 0.0392603 LSB | at most 0.1 | ff_hot (worst of 3) | pass |
+| cdac | verdict | PASS | | | |
+
+<!-- end of results table -->
 
 The drawn core passes DRC in the PDK's KLayout deck and in Magic's full rules, its LVS matches 62
 devices and 7 ports, and it covers 1308 um2 (35.3 x 36.8 um). The drawn array passes both DRC

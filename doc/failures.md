@@ -329,3 +329,47 @@ model. That input lies 0.015 mV at the pins (0.0016 LSB) from comparator A's tri
 the 31 uV bracket of the search and the model's residue error of about 0.03 mV. It was not
 mended. With the extracted arrays the converter draws other samples, and all five agree code for
 code in the CI run of 808373c.
+
+## DAC settling before the decision
+
+**The residue was still moving when the comparators decided.** With the controller's outputs
+4 ns after the edge, the drivers start about 4.5 ns into the cycle and the comparator clock rises
+at 15.9 ns. In a run at ss_cold with the clock held 40 ns longer in every decision cycle, the
+top-plate difference at the clock rise was up to 0.074 LSB at the comparator from its held value
+(0.094 LSB at ss_hot), in trials after the MSB. Each bottom plate settled with a time constant of
+3.1 ns at ss_cold and 3.5 ns at ss_hot, against the 1.5 ns that the driver was sized for. The
+extra time is the drawn array: the metal-2 straps under the bottom plates couple each bit to its
+neighbours and the substrate (B4 has 28 fF to B6, 22 fF to B7, 16 fF to B3 and 20 fF to VSS and
+the substrate), which adds 60 to 100 fF to the 180 fF of unit capacitors on each driver unit. The
+drivers' n-wells, VREF and the line drivers settled well before the plates and were not the
+cause.
+
+Each driver unit is now two of the first cut's units in parallel: a 4.5 kOhm resistor with
+switches twice as wide, so the switches' share of the path, the pull-up to pull-down match and the
+kick term are unchanged, and the device count stays the same. The clock generator's driver-enable
+buffers and the DAC line drivers were doubled with it. Starting the evaluation later was tried
+first on paper and set aside: the routed controller's path from DA to its registers takes 6.2 ns
+at ss_n40C_1v60, and with the SDC's 4 ns decision limit only about 4 ns of extra delay fits
+before the read edge, which left 0.03 LSB at ss_hot. Adding units was tried with one more unit on
+each of B4, B5 and B6, and made the MSB trial worse, because the clock generator's enables and the
+line drivers then lagged.
+
+**The held reference moves on its own.** While the comparators reset, their tail nodes float and
+the input devices charge them in weak inversion, so the higher top plate creeps up by about
+0.3 mV over 40 ns at ff_hot. The creep grows with the residue, and it is a floor of up to
+0.013 LSB in the settling figure at the hot corners on trials 20 LSB or more from a transition,
+where it can't move a decision. The held run therefore holds the clock 30 ns longer, the shortest
+time that settles the DAC to e^-10 of its step at the slowest corner.
+
+## Drawn front end
+
+**Fingers of half the width simulated otherwise.** The first drawn input switch split its 12 um
+PMOS into two 6 um fingers, and the first drawn driver split each 36 um PMOS into two 18 um
+fingers. With either extraction the converter's tracking spread at ss_cold rose from 0.53 ns to
+0.62 to 0.65 ns (limit 0.7 ns), while each cell's own on-resistance moved by about 2 %. A
+schematic with two 18 um driver devices in parallel gives the same 0.62 ns, so the cause is the
+kit's models, whose parameters depend on each finger's width (the 6 um fingers even fall in
+another width bin), and the charge that the switches put into VCM when tracking starts, which
+VCM has not recovered from by the staircase. Merging the extracted fingers into one device, or
+giving the merged device nf = 2, simulates the 36 um device and not the drawn fingers, so it was
+dropped. Both cells now draw each device as one finger of the schematic's width.
