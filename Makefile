@@ -116,9 +116,10 @@ upset-rate:
 	mv build/records/upsets.md doc/upsets.md
 
 # one 100 fC strike into each class of net, recorded in doc/strike_map.md
-# The decks run at tt two at a time, and the plates' deck once more at ss_cold.
-STRIKE_MAP_RUNS := strike_map_plates:tt strike_map_front:tt strike_map_comparators:tt strike_map_clocks:tt \
-	strike_map_plates:ss_cold
+# The plates' deck runs at ss_cold and every deck at tt, two runs at a time. The ss_cold run is the
+# longest, so it starts first.
+STRIKE_MAP_RUNS := strike_map_plates:ss_cold strike_map_plates:tt strike_map_front:tt strike_map_comparators:tt \
+	strike_map_clocks:tt
 
 strike-map:
 	rm -rf build/records/strike_map

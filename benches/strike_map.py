@@ -102,25 +102,25 @@ def number(text):
 
 
 def read_plan(deck):
-    """Strike sources of the composed deck with the net that each one reaches through its 0 V source."""
+    """Strike sources of the composed deck, with their struck nets and 0 V return sources."""
     lines = spice_lines(deck)
     senses = {}
     for line in lines:
         fields = line.split()
-        if fields[0].startswith("vsense") and len(fields) >= 4:
-            senses[fields[2]] = (fields[0], fields[1])
+        if fields[0].startswith("vsense") and len(fields) >= 4 and fields[2] == "0":
+            senses[fields[1]] = fields[0]
     plan = []
     for line in lines:
         fields = line.split()
         if not fields[0].startswith("x") or "strike_map_pulse" not in fields:
             continue
         values = dict(field.split("=", 1) for field in fields if "=" in field)
-        if fields[2] not in senses:
-            raise RunError(f"strike {fields[0]} reaches {fields[2]} through no 0 V source")
-        source, net = senses[fields[2]]
+        if fields[3] not in senses:
+            raise RunError(f"strike {fields[0]} returns through {fields[3]}, which no 0 V source ties to ground")
         try:
-            plan.append(Strike(source, fields[1], net, fields[2], number(values["lag"]), int(values["active"]),
-                               int(values["sign"]), (number(values["from"]), number(values["to"]))))
+            plan.append(Strike(senses[fields[3]], fields[1], fields[2], fields[3], number(values["lag"]),
+                               int(values["active"]), int(values["sign"]),
+                               (number(values["from"]), number(values["to"]))))
         except KeyError as error:
             raise RunError(f"strike {fields[0]} lacks its parameter {error}") from None
     if not plan:
@@ -133,7 +133,7 @@ def diffusion(folder):
 
     Every MOSFET terminal adds its ad (drain) or as (source) to its net, through every instance from
     the deck's top level down, with the cells as the run simulated them. The body of a pfet marks an
-    n-well."""
+    n-well. The strike sources are left out, so that a net they name exists only if the circuit has it."""
     subckts, top = {}, []
     pending = [folder / "run.sp"]
     while pending:
@@ -178,6 +178,8 @@ def diffusion(folder):
             nodes = [field for field in fields[1:] if "=" not in field]
             given = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
             model, nodes = nodes[-1], nodes[:-1]
+            if model == "strike_map_pulse":
+                continue
             if model in subckts:
                 ports, defaults, body = subckts[model]
                 inner = {name: value(text) for name, text in {**defaults, **given}.items()}

@@ -16,11 +16,6 @@ vdn cm inn_src 105.46875m
 vstart start_src 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 
-* start with the SR latches set
-* The operating point otherwise leaves each latch at its balance point, where convergence is fragile
-* (it failed with sense sources on the latch nodes).
-.ic v(xadc.da)=0 v(xadc.xcmp.qba)={vdd} v(xadc.db)=0 v(xadc.xcmp.qbb)={vdd}
-
 * one strike a frame, frame 1 unstruck
 * Frame k takes its sample at the rising clock edge at 787.5 + 500 k ns, and cycle c of the frame
 * starts 31.25 (c - 2) ns later. Each window opens while its delayed trigger is inactive and closes
@@ -28,28 +23,28 @@ vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 * frame 2: TOP_EN pushed while low, 0.05 ns after CLKC rises for bit 6
 * Bit 6's trial holds the plates furthest from VCM for this input, so an open top switch that
 * conducts for a moment loses the most charge then.
-xstrike_f2 xadc.clkc struck_f2 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=1819.75e-9 to=1853e-9
-vsense_f2 xadc.top_en struck_f2 0
+xstrike_f2 xadc.clkc xadc.top_en sense_f2 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=1819.75e-9 to=1853e-9
+vsense_f2 sense_f2 0 0
 * frame 3: TOP_ENB drawn while high, 0.1 ns after DRV_EN rises, as the drivers take the bottom plates
-xstrike_f3 xadc.drv_en struck_f3 strike_map_pulse lag=0.1e-9 active=1 sign=1 from=2288.5e-9 to=2302.5e-9
-vsense_f3 xadc.top_enb struck_f3 0
+xstrike_f3 xadc.drv_en xadc.top_enb sense_f3 strike_map_pulse lag=0.1e-9 active=1 sign=1 from=2288.5e-9 to=2302.5e-9
+vsense_f3 sense_f3 0 0
 * frame 4: IN_EN pushed while low, 0.05 ns after CLKC rises for bit 1
-xstrike_f4 xadc.clkc struck_f4 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=2976e-9 to=3009.25e-9
-vsense_f4 xadc.in_en struck_f4 0
+xstrike_f4 xadc.clkc xadc.in_en sense_f4 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=2976e-9 to=3009.25e-9
+vsense_f4 sense_f4 0 0
 * frame 5: IN_ENB drawn while high, 0.05 ns after CLKC rises for bit 0
-xstrike_f5 xadc.clkc struck_f5 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=3507.25e-9 to=3540.5e-9
-vsense_f5 xadc.in_enb struck_f5 0
+xstrike_f5 xadc.clkc xadc.in_enb sense_f5 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=3507.25e-9 to=3540.5e-9
+vsense_f5 sense_f5 0 0
 * frame 6: DRV_EN drawn while high, 0.05 ns after CLKC rises for bit 0
-xstrike_f6 xadc.clkc struck_f6 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=4007.25e-9 to=4040.5e-9
-vsense_f6 xadc.drv_en struck_f6 0
+xstrike_f6 xadc.clkc xadc.drv_en sense_f6 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=4007.25e-9 to=4040.5e-9
+vsense_f6 sense_f6 0 0
 * frame 7: DRV_ENB pushed while low, 0.05 ns after CLKC rises for bit 1
-xstrike_f7 xadc.clkc struck_f7 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=4476e-9 to=4509.25e-9
-vsense_f7 xadc.drv_enb struck_f7 0
+xstrike_f7 xadc.clkc xadc.drv_enb sense_f7 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=4476e-9 to=4509.25e-9
+vsense_f7 sense_f7 0 0
 * frame 8: CLK_INT pushed while low, 0.05 ns after CLKC rises for bit 4
 * A glitch here is a clock edge to the controller and can move every later frame by a cycle, so
 * this strike comes last.
-xstrike_f8 xadc.clkc struck_f8 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=4882.25e-9 to=4915.5e-9
-vsense_f8 xadc.clk_int struck_f8 0
+xstrike_f8 xadc.clkc xadc.clk_int sense_f8 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=4882.25e-9 to=4915.5e-9
+vsense_f8 sense_f8 0 0
 
 .control
 save v(vdd) v(vref) v(pd) v(vinp) v(vinn) v(valid) v(upset) v(xadc.track) v(xadc.da) v(xadc.db)

@@ -16,39 +16,34 @@ vdn cm inn_src 105.46875m
 vstart start_src 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 
-* start with the SR latches set
-* The operating point otherwise leaves each latch at its balance point, where convergence is fragile
-* (it failed with sense sources on the latch nodes).
-.ic v(xadc.da)=0 v(xadc.xcmp.qba)={vdd} v(xadc.db)=0 v(xadc.xcmp.qbb)={vdd}
-
 * one strike a frame, frame 1 unstruck
 * Frame k takes its sample at the rising clock edge at 787.5 + 500 k ns, and cycle c of the frame
 * starts 31.25 (c - 2) ns later. Each window opens while its delayed trigger is inactive and closes
 * more than 2 ns after the strike.
 * frame 2: CLKC drawn, 0.3 ns after it rises for bit 0
-xstrike_f2 xadc.clkc struck_f2 strike_map_pulse lag=0.3e-9 active=1 sign=1 from=2007.25e-9 to=2040.5e-9
-vsense_f2 xadc.clkc struck_f2 0
+xstrike_f2 xadc.clkc xadc.clkc sense_f2 strike_map_pulse lag=0.3e-9 active=1 sign=1 from=2007.25e-9 to=2040.5e-9
+vsense_f2 sense_f2 0 0
 * frame 3: CLKA drawn, 0.3 ns after it rises for bit 1
-xstrike_f3 xadc.xcmp.clka struck_f3 strike_map_pulse lag=0.3e-9 active=1 sign=1 from=2476e-9 to=2509.25e-9
-vsense_f3 xadc.xcmp.clka struck_f3 0
+xstrike_f3 xadc.xcmp.clka xadc.xcmp.clka sense_f3 strike_map_pulse lag=0.3e-9 active=1 sign=1 from=2476e-9 to=2509.25e-9
+vsense_f3 sense_f3 0 0
 * frame 4: CLKB drawn, 0.3 ns after it rises for bit 0
-xstrike_f4 xadc.xcmp.clkb struck_f4 strike_map_pulse lag=0.3e-9 active=1 sign=1 from=3007.25e-9 to=3040.5e-9
-vsense_f4 xadc.xcmp.clkb struck_f4 0
+xstrike_f4 xadc.xcmp.clkb xadc.xcmp.clkb sense_f4 strike_map_pulse lag=0.3e-9 active=1 sign=1 from=3007.25e-9 to=3040.5e-9
+vsense_f4 sense_f4 0 0
 * latch nodes 0.2 ns before the rising clock pin edge at which the controller reads them
 * The pin's low phase is 15.625 ns at every corner, so each strike is timed from its falling edge.
 * A latch node is drawn where it is high: DA and DB when the bit is 0, QBA and QBB when it is 1.
 * frame 5: DA, read at the end of cycle 4 (bit 5, 0)
-xstrike_f5 clk struck_f5 strike_map_pulse lag=15.425e-9 active=0 sign=1 from=3370e-9 to=3384.25e-9
-vsense_f5 xadc.da struck_f5 0
+xstrike_f5 clk xadc.da sense_f5 strike_map_pulse lag=15.425e-9 active=0 sign=1 from=3370e-9 to=3384.25e-9
+vsense_f5 sense_f5 0 0
 * frame 6: DB, read at the end of cycle 6 (bit 3, 0)
-xstrike_f6 clk struck_f6 strike_map_pulse lag=15.425e-9 active=0 sign=1 from=3932.5e-9 to=3946.75e-9
-vsense_f6 xadc.db struck_f6 0
+xstrike_f6 clk xadc.db sense_f6 strike_map_pulse lag=15.425e-9 active=0 sign=1 from=3932.5e-9 to=3946.75e-9
+vsense_f6 sense_f6 0 0
 * frame 7: QBA, read at the end of cycle 5 (bit 4, 1)
-xstrike_f7 clk struck_f7 strike_map_pulse lag=15.425e-9 active=0 sign=1 from=4401.25e-9 to=4415.5e-9
-vsense_f7 xadc.xcmp.qba struck_f7 0
+xstrike_f7 clk xadc.xcmp.qba sense_f7 strike_map_pulse lag=15.425e-9 active=0 sign=1 from=4401.25e-9 to=4415.5e-9
+vsense_f7 sense_f7 0 0
 * frame 8: QBB, read at the end of cycle 7 (bit 2, 1)
-xstrike_f8 clk struck_f8 strike_map_pulse lag=15.425e-9 active=0 sign=1 from=4963.75e-9 to=4978e-9
-vsense_f8 xadc.xcmp.qbb struck_f8 0
+xstrike_f8 clk xadc.xcmp.qbb sense_f8 strike_map_pulse lag=15.425e-9 active=0 sign=1 from=4963.75e-9 to=4978e-9
+vsense_f8 sense_f8 0 0
 
 .control
 save v(vdd) v(vref) v(pd) v(vinp) v(vinn) v(valid) v(upset) v(xadc.track) v(xadc.da) v(xadc.db)

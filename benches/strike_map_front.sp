@@ -16,11 +16,6 @@ vdn cm inn_src 105.46875m
 vstart start_src 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 
-* start with the SR latches set
-* The operating point otherwise leaves each latch at its balance point, where convergence is fragile
-* (it failed with sense sources on the latch nodes).
-.ic v(xadc.da)=0 v(xadc.xcmp.qba)={vdd} v(xadc.db)=0 v(xadc.xcmp.qbb)={vdd}
-
 * one strike a frame, frame 1 unstruck
 * Frame k takes its sample at the rising clock edge at 787.5 + 500 k ns, and cycle c of the frame
 * starts 31.25 (c - 2) ns later. Each window opens while its delayed trigger is inactive and closes
@@ -28,24 +23,24 @@ vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 * frame 2: the well of one P-side MSB input switch drawn, 0.05 ns after CLKC rises for bit 0
 * The switch's p+ on B7 sits at VREF, so a well pulled below it draws from B7, and TOPP follows down,
 * which favours bit 1. Bit 0 is decided as 0 at -0.5 LSB.
-xstrike_f2 xadc.clkc struck_f2 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=2007.25e-9 to=2040.5e-9
-vsense_f2 xadc.xp.x7.x0.x0.x0.xsw.well struck_f2 0
+xstrike_f2 xadc.clkc xadc.xp.x7.x0.x0.x0.xsw.well sense_f2 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=2007.25e-9 to=2040.5e-9
+vsense_f2 sense_f2 0 0
 * frame 3: the well of one P-side MSB driver drawn while it holds B7 at VREF, 0.05 ns after CLKC
 * rises for bit 0
-xstrike_f3 xadc.clkc struck_f3 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=2507.25e-9 to=2540.5e-9
-vsense_f3 xadc.xp.x7.x0.x0.x0.xdrv.well struck_f3 0
+xstrike_f3 xadc.clkc xadc.xp.x7.x0.x0.x0.xdrv.well sense_f3 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=2507.25e-9 to=2540.5e-9
+vsense_f3 sense_f3 0 0
 * frame 4: the P side's B7 pushed, 0.05 ns after CLKC rises for bit 1
 * A rising B7 lifts TOPP, which favours bit 0, and bit 1 is decided as 1 at +0.5 LSB.
-xstrike_f4 xadc.clkc struck_f4 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=2976e-9 to=3009.25e-9
-vsense_f4 xadc.xp.b7 struck_f4 0
+xstrike_f4 xadc.clkc xadc.xp.b7 sense_f4 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=2976e-9 to=3009.25e-9
+vsense_f4 sense_f4 0 0
 * frame 5: DAC6 pushed while low, 0.05 ns after CLKC rises for bit 1
 * Bit 6 is 0, so DAC6 holds the N side's B6 drivers up at VREF, and a rising line pulls TOPN down.
-xstrike_f5 xadc.clkc struck_f5 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=3476e-9 to=3509.25e-9
-vsense_f5 xadc.dac6 struck_f5 0
+xstrike_f5 xadc.clkc xadc.dac6 sense_f5 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=3476e-9 to=3509.25e-9
+vsense_f5 sense_f5 0 0
 * frame 6: VCM pushed 61.5 ns after tracking starts, about 1 ns before the top switches open
 * VCM settles with a time constant near 0.2 us, so this strike comes last.
-xstrike_f6 xadc.track struck_f6 strike_map_pulse lag=61.5e-9 active=1 sign=-1 from=3735e-9 to=3797.5e-9
-vsense_f6 xadc.vcm struck_f6 0
+xstrike_f6 xadc.track xadc.vcm sense_f6 strike_map_pulse lag=61.5e-9 active=1 sign=-1 from=3735e-9 to=3797.5e-9
+vsense_f6 sense_f6 0 0
 
 .control
 save v(vdd) v(vref) v(pd) v(vinp) v(vinn) v(valid) v(upset) v(xadc.track) v(xadc.da) v(xadc.db)

@@ -16,35 +16,30 @@ vdn cm inn_src 105.46875m
 vstart start_src 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 
-* start with the SR latches set
-* The operating point otherwise leaves each latch at its balance point, where convergence is fragile
-* (it failed with sense sources on the latch nodes).
-.ic v(xadc.da)=0 v(xadc.xcmp.qba)={vdd} v(xadc.db)=0 v(xadc.xcmp.qbb)={vdd}
-
 * one strike a frame, frame 1 unstruck
 * Frame k takes its sample at the rising clock edge at 787.5 + 500 k ns, and cycle c of the frame
 * starts 31.25 (c - 2) ns later. Each window opens while its delayed trigger is inactive and closes
 * more than 2 ns after the strike.
 * frame 2: TOPP drawn, 0.05 ns after CLKC rises for the MSB decision
-xstrike_f2 xadc.clkc struck_f2 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=1788.5e-9 to=1821.75e-9
-vsense_f2 xadc.topp struck_f2 0
+xstrike_f2 xadc.clkc xadc.topp sense_f2 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=1788.5e-9 to=1821.75e-9
+vsense_f2 sense_f2 0 0
 * frame 3: TOPP pushed, 10 ns after the top switches open, about 1 ns before the MSB decision
-xstrike_f3 xadc.top_enb struck_f3 strike_map_pulse lag=10e-9 active=1 sign=-1 from=2289.5e-9 to=2321.75e-9
-vsense_f3 xadc.topp struck_f3 0
+xstrike_f3 xadc.top_enb xadc.topp sense_f3 strike_map_pulse lag=10e-9 active=1 sign=-1 from=2289.5e-9 to=2321.75e-9
+vsense_f3 sense_f3 0 0
 * frame 4: TOPN drawn, 10 ns after the top switches open
-xstrike_f4 xadc.top_enb struck_f4 strike_map_pulse lag=10e-9 active=1 sign=1 from=2789.5e-9 to=2821.75e-9
-vsense_f4 xadc.topn struck_f4 0
+xstrike_f4 xadc.top_enb xadc.topn sense_f4 strike_map_pulse lag=10e-9 active=1 sign=1 from=2789.5e-9 to=2821.75e-9
+vsense_f4 sense_f4 0 0
 * frame 5: TOPN pushed, 0.05 ns after CLKC rises for the MSB decision
-xstrike_f5 xadc.clkc struck_f5 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=3288.5e-9 to=3321.75e-9
-vsense_f5 xadc.topn struck_f5 0
+xstrike_f5 xadc.clkc xadc.topn sense_f5 strike_map_pulse lag=0.05e-9 active=1 sign=-1 from=3288.5e-9 to=3321.75e-9
+vsense_f5 sense_f5 0 0
 * frame 6: the P side's top-switch well drawn, 0.05 ns after CLKC rises for bit 0
 * The well pulls TOPP down, which favours bit 1, and bit 0 is decided as 0 at -0.5 LSB.
-xstrike_f6 xadc.clkc struck_f6 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=4007.25e-9 to=4040.5e-9
-vsense_f6 xadc.xp.xtop.well struck_f6 0
+xstrike_f6 xadc.clkc xadc.xp.xtop.well sense_f6 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=4007.25e-9 to=4040.5e-9
+vsense_f6 sense_f6 0 0
 * frame 7: the N side's top-switch well drawn, 0.05 ns after CLKC rises for bit 1
 * The well pulls TOPN down, which favours bit 0, and bit 1 is decided as 1 at +0.5 LSB.
-xstrike_f7 xadc.clkc struck_f7 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=4476e-9 to=4509.25e-9
-vsense_f7 xadc.xn.xtop.well struck_f7 0
+xstrike_f7 xadc.clkc xadc.xn.xtop.well sense_f7 strike_map_pulse lag=0.05e-9 active=1 sign=1 from=4476e-9 to=4509.25e-9
+vsense_f7 sense_f7 0 0
 
 .control
 save v(vdd) v(vref) v(pd) v(vinp) v(vinn) v(valid) v(upset) v(xadc.track) v(xadc.da) v(xadc.db)

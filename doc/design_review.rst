@@ -3,12 +3,17 @@ Design review
 
 The plan of Obelisk-Twin was reviewed before any circuit existed, a second round of cases was
 raised against the plan and the specification later, and a third round was held on the first
-circuit. The fourth was held on the model, the fifth on the design with the core drawn, and the
-sixth on the plan for the drawn arrays and the hardened controller. Each finding below gives the failing case, its severity, the fix (or the reason for none)
+circuit. The fourth was held on the model, the fifth on the design with the core drawn, the
+sixth on the plan for the drawn arrays and the hardened controller, the seventh on the design
+with the arrays drawn, and the eighth on the plan for the settling repair and the drawn front
+end. Each finding below gives the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it. Runs named ``conv6``, ``strike``, ``strike8``,
-``strike_regen``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``track``, ``kick``, ``edges_outer``,
-``edges_inner``, ``conv6_mismatch``, ``model``, ``agree``, ``logic``, ``controller_upset`` and ``flow`` are the benches of
-``signoff/obelisk.toml``, and ``weights`` is that of ``signoff/cdac.toml``, each run by ``signoff run`` at the corners that their rows name. The logic
+``strike_regen``, ``offset``, ``tdec``, ``wake``, ``pdn``, ``track``, ``kick``, ``settling``,
+``conv6_mismatch``, ``model``, ``agree`` (which also converts the edge stimuli that earlier
+rounds name ``edges_outer`` and ``edges_inner``), ``logic``, ``controller_upset`` and ``flow`` are the benches of
+``signoff/obelisk.toml``, and ``weights`` is that of ``signoff/cdac.toml``, each run by ``signoff run`` at the corners that their rows name. The drawn cells' rows
+are those of ``signoff/cmp_pair.toml``, ``signoff/cdac.toml``, ``signoff/tgate.toml``,
+``signoff/dac_driver.toml`` and ``signoff/top_switch.toml``. The logic
 bench cases are those of ``tests/logic/logic_tb.sv``, which the ``logic`` bench runs in Icarus. The crossing runs are made by ``make crossings`` outside CI and
 recorded in ``doc/crossings.md``.
 A finding whose covering test is not built yet says so, and stands in ``signoff/pending``.

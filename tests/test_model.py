@@ -372,3 +372,27 @@ def test_agreement_runs_the_model_without_noise(tmp_path):
     noisy = tmp_path / "noisy.params"
     noisy.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
     assert bench.compare(run_levels(tmp_path, noisy, Circuit.levels), Circuit.frames, 1.2)["model_diff_codes"] > 0
+
+
+def test_top_switch_current_follows_each_finger_to_its_drain():
+    netlist = (CASES / "top_switch_fingers.spice").read_text()
+    terms = bench.top_switch_current(netlist, "xp")
+    assert terms == ["- @m.xadc.xp.xtop.x0.msky130_fd_pr__pfet_01v8[id]",
+                     "+ @m.xadc.xp.xtop.x1.msky130_fd_pr__pfet_01v8[id]",
+                     "+ @m.xadc.xp.xtop.x2.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def test_top_switch_current_of_the_schematic():
+    terms = bench.top_switch_current((ROOT / "spice/top_switch.spice").read_text(), "xn")
+    assert terms == ["+ @m.xadc.xn.xtop.xmp.msky130_fd_pr__pfet_01v8[id]",
+                     "+ @m.xadc.xn.xtop.xmn.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def test_top_switch_current_refuses_other_elements():
+    with pytest.raises(bench.BenchError, match="not a MOSFET"):
+        bench.top_switch_current((CASES / "top_switch_resistor.spice").read_text(), "xp")
+
+
+def test_top_switch_current_needs_the_subcircuit():
+    with pytest.raises(bench.BenchError, match="no top_switch"):
+        bench.top_switch_current("* empty\n", "xp")

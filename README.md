@@ -8,9 +8,9 @@ plates of two binary MIM arrays, against a 1.2 V reference and a 32 MHz bit cloc
 The top plates are reset to VCM = 0.625 VDD while the input is tracked, and each carries a
 0.8 pF capacitor to VSS besides its array, so that a plate swings by 0.7 of the input and stays
 about 0.25 V under VDD through a full-scale conversion at 1.62 V. Each DAC driver unit drives its
-bottom plates through a 9 kOhm poly resistor, which makes the bottom-plate impedance the same
+bottom plates through a 4.5 kOhm poly resistor, which makes the bottom-plate impedance the same
 whichever rail a plate is on, so the comparators' kickback can not turn into a code-dependent
-offset.
+offset, and lets every plate settle before the comparators decide.
 
 Two StrongARM comparators read the same top plates with crossed inputs. A single-event transient
 inside one of them makes their decisions differ, and the controller then decides that bit again
@@ -28,10 +28,10 @@ what the pins show.
 ```
  VINP -[tgate units]--+                              +------- cmp_pair (drawn core) --------+
                       +- bottom plates -[cdac]- TOPP -+- A: in+ TOPP, in- TOPN - SR - DA ---+--+
- VREF -[dac_driver units, 9 kOhm each]+   0.8 pF -|   |                                      |  |
+ VREF -[dac_driver units, 4.5 kOhm each]+ 0.8 pF -|   |                                      |  |
  VINN -[tgate units]--+                              +- B: in+ TOPN, in- TOPP - SR - DB ---+--+
                       +- bottom plates -[cdac]- TOPN                                        |  |
- VREF -[dac_driver units, 9 kOhm each]+   0.8 pF -|   CLKC - own clock buffer per comparator   |
+ VREF -[dac_driver units, 4.5 kOhm each]+ 0.8 pF -|   CLKC - own clock buffer per comparator   |
         TOPP, TOPN -[top_switch]- VCM (0.625 VDD) -[cm_divider]- PDB                         |
  CLK, PD -[clock_gen]- CLK_INT, CLKC, top, input and driver phases                          |
  START -----[sar_controller, three voted copies, SystemVerilog in d_cosim] <-- DA, DB ------+
@@ -108,26 +108,40 @@ Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean 
 
 <!-- end of results table -->
 
-`doc/datasheet.md` is the user guide of the macro. Its characteristics table gives every row's
-figure with its limit, corner, source and the CI run that made it, and its plots show the
-conversion timing, a caught strike, the transfer curve with DNL and INL, and the spectrum.
-`doc/linearity.md` and `doc/upsets.md` hold the model's ramp-histogram linearity and its false
-UPSET rate at every corner, and `doc/controller_upsets.md` the controller's single and double
-register flips. `doc/crossings.md` holds the crossing corners (ss at 1.62 V and -40 C with
-R and C low, ff at 1.98 V and 125 C with R and C high, sf and fs), each with the run that made it. Rows not yet met are listed in `signoff/pending` with their reason.
+`doc/datasheet.md` is the user guide of the macro. It holds the same table, and its plots show
+the conversion timing, a caught strike, the transfer curve with DNL and INL, and the spectrum.
+The records outside CI each name the run that made them: `doc/linearity.md` and `doc/upsets.md`
+hold the model's ramp-histogram linearity and its false UPSET rate at every corner,
+`doc/controller_upsets.md` the controller's single and double register flips,
+`doc/strike_map.md` one 100 fC strike into each class of net of the analog macro,
+`doc/trip_spread.md` the comparators' trip points in the converter over 30 mismatch samples, and
+`doc/settling.md` the settling row at every corner at CI's tolerance and at reltol 1e-5.
+`doc/crossings.md` holds the crossing corners (ss at 1.62 V and -40 C with R and C low, ff at
+1.98 V and 125 C with R and C high, sf and fs). Rows not yet met are listed in `signoff/pending`
+with their reason.
 
-`signoff/cmp_pair.toml` judges the drawn core alone: DRC in the PDK's KLayout deck and in Magic's
-full rules, LVS against `spice/cmp_pair.spice`, and the core's decision time on its extraction.
-`signoff/cdac.toml` does the same for the drawn capacitor array, with the departure of each bit's
-weight from its binary share as its row. Every converter bench simulates both drawn blocks as
-extracted (capacitance only). Six planted faults are patches that `signoff run` applies to a copy
-of the project, and each must turn a passing row into a failing one.
+Each drawn cell has a configuration of its own that judges it alone: DRC in the PDK's KLayout deck
+and in Magic's full rules, LVS against its schematic, and one row on its extraction.
+
+| Configuration | Cell | Row |
+|---|---|---|
+| `signoff/cmp_pair.toml` | comparator core | decision time at 1 mV, ss_cold, at most 4 ns |
+| `signoff/cdac.toml` | capacitor array, one side | each bit's weight against its binary share, at most 0.1 LSB |
+| `signoff/tgate.toml` | input switch unit | on-resistance spread from 0.2 to 1.45 V at ss_cold, at most 2.5 kOhm |
+| `signoff/dac_driver.toml` | DAC driver unit | pull-up against pull-down resistance through the poly resistor, at most 5 %, also at sf and fs |
+| `signoff/top_switch.toml` | top-plate switch | open switch's current out of a plate 0.25 V under VDD at ff_low, at most 20 nA |
+
+Every converter bench simulates the five drawn cells as extracted (capacitance only), and the
+clock generator, divider and line drivers as schematics. Seven planted faults are patches that
+`signoff run` applies to a copy of the project, and each must turn a passing row into a failing
+one.
 
 | Patch | Fault | Row that fails |
 |---|---|---|
 | `tests/faults/uncrossed_inputs.patch` | comparator B's inputs drawn straight instead of crossed | LVS of cmp_pair |
 | `tests/faults/b7_unit_on_b6.patch` | one B7 unit of the array wired to the B6 strap | weight_error of cdac |
-| `tests/faults/regular_vt_input_switch.patch` | input switch of regular-Vt devices | track_tau_spread |
+| `tests/faults/regular_vt_input_switch.patch` | input switch of regular-Vt devices, in layout and schematic alike | track_tau_spread |
+| `tests/faults/tgate_well_on_input.patch` | the input switch's n-well tied to its input and left unsteered, in layout and schematic alike | track_off_leak |
 | `tests/faults/dummy_on_b1.patch` | the array's dummy unit wired to the B1 line, in layout and schematic alike | sndr, through the weights that the model bench extracts |
 | `tests/faults/unflagged_opposite_disagreement.patch` | the opposite disagreement taken as not DA without UPSET | logic_bench |
 | `tests/faults/unvoted_register.patch` | each copy of the spare-cycle count loads its own next state, not the vote | controller_unrepaired |
@@ -226,18 +240,42 @@ adf7491.
 | TOP | met4 | west edge |
 | B7 to B0, BD, VSS | met1 | buses at the west edge, under the bottom rows |
 
+## Front-end layout
+
+The three cells of the sampling front end are drawn in Magic with the kit's generators, each by
+a script of its own on a fixed plan: `layout/tgate.tcl`, `layout/dac_driver.tcl` and
+`layout/top_switch.tcl`. `make layout` writes them beside the core and the array. Each n-well that
+the circuit steers is its own well with its steering devices beside it, inside a VSS p-tap ring,
+and each well is labelled (WELL), so that a strike bench reaches it. The input switch and the
+driver draw each device as one finger of the schematic's width, because the kit's models depend
+on a finger's width (see `doc/failures.md`).
+
+| Cell | Size | Plan | Printed by its script |
+|---|---|---|---|
+| tgate | 5.10 x 17.41 um | one 12/0.5 um LVT PMOS finger in the steered well with xmwp and its n-tap, the 3.2/0.5 um LVT NMOS and xmwn in the substrate below, xmwh in a VDD well of its own; A on met2 at the west edge, B on met2 at the east edge | steered well 35.7 um2, diffusion 4.65 um2 on A and 4.41 um2 on B |
+| dac_driver | 5.81 x 39.23 um | the two 36/0.35 um LVT PMOS as one series stack of two fingers (VREF, RAIL, DRIVE) with the well's steering PMOS above it in the same well; the NMOS stack and the 0.69 x 7.8 um res_high_po between DRIVE and OUT in a second VSS ring | steered well 91.2 um2, no diffusion on OUT, 11.8 um2 on DRIVE |
+| top_switch | 22.45 x 19.17 um | the 192/0.15 um PMOS as six pairs of 16 um fingers, each pair sharing its drain on TOP, the 16/0.15 um NMOS as one such pair, n-taps on the steered well beside every finger, the well held by an 8 um PMOS to VDD while open and a 4 um one to VCM while tracking | diffusion on TOP 31.7 um2 of PMOS and 2.6 um2 of NMOS drain, steered well 228.6 um2 |
+
+![tgate layout](doc/tgate_layout.png) ![dac_driver layout](doc/dac_driver_layout.png) ![top_switch layout](doc/top_switch_layout.png)
+
+The three pictures were drawn by `layout/plot_layout.py` from the layouts of the scripts at revision
+98f3b27.
+
 ## Commands
 
 ```
 make sim         # six conversions at tt, with each code beside its ideal one
-make layout      # draws the comparator core and the array into build/layout/
-make layout-png  # draws doc/cmp_pair_layout.png and doc/cdac_layout.png from them
+make layout      # draws the comparator core, the array and the three front-end cells into build/layout/
+make layout-png  # draws each drawn cell's picture into doc/ from them
 make crossings   # each block's shortest bench at the crossing corners, outside CI, into doc/crossings.md
 make logic       # controller bench and reset test in Icarus
 make controller-upsets  # single and double register flips in the controller, into doc/controller_upsets.md
 make flow        # the controller through the stock OpenROAD flow, timed at four Liberty corners
 make linearity   # model ramp histogram at tt, nominal and with mismatch, into doc/linearity.md
 make upset-rate  # model false UPSET and lost words at every corner, into doc/upsets.md
+make strike-map  # one 100 fC strike into each class of net of the analog macro, into doc/strike_map.md
+make trip-spread # the comparators' trip points in the converter over 30 mismatch samples, into doc/trip_spread.md
+make settling-record  # the settling bench at CI's tolerance and at reltol 1e-5, every corner, into doc/settling.md
 make datasheet-runs plots   # the tt runs behind the datasheet's plots, then the plots
 make test        # builds the controller and the core, runs the project's tests, then signoff run on every configuration
 ```
@@ -246,7 +284,7 @@ make test        # builds the controller and the core, runs the project's tests,
 Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, the
 sky130A PDK under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for the plots), and the
 sign-off command `signoff`, which the project does not contain. `signoff` judges every row of `signoff/obelisk.toml` at the corners of the locked
-limits, and the drawn blocks' DRC, LVS and extraction in `signoff/cmp_pair.toml` and `signoff/cdac.toml`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
+limits, and the drawn blocks' DRC, LVS and extraction in `signoff/cmp_pair.toml`, `signoff/cdac.toml`, `signoff/tgate.toml`, `signoff/dac_driver.toml` and `signoff/top_switch.toml`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI prints, and nothing is signed off then.
 
 ## Repository
@@ -254,7 +292,7 @@ that failed is listed in `signoff/pending`, which CI prints, and nothing is sign
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: cmp_pair and strongarm, cdac, tgate, top_switch, dac_driver, cm_divider, clock_gen, line_driver, and the top level obelisk_adc |
-| `layout/` | the Magic scripts that draw cmp_pair and cdac, and the script that draws their pictures |
+| `layout/` | the Magic scripts that draw cmp_pair, cdac, tgate, dac_driver and top_switch, and the script that draws their pictures |
 | `crossings/` | the configuration of the crossing corners and the script that writes `doc/crossings.md` |
 | `rtl/` | the triplicated SAR controller and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model of the macro, with the controller RTL inside |
@@ -263,4 +301,4 @@ that failed is listed in `signoff/pending`, which CI prints, and nothing is sign
 | `records/` | the configuration and report script of the model records outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | the controller bench, reset test and controller-upset bench, unit tests of the scripts, their cases, and the planted faults |
-| `doc/` | datasheet and its plots (`doc/plots.py`), design review, design failures, model records, crossing runs, bench CPU times and the core's layout picture |
+| `doc/` | datasheet and its plots (`doc/plots.py`), the results table's writer (`doc/results.py`), design review, design failures, records, crossing runs, bench CPU times and the layout pictures |

@@ -43,6 +43,21 @@ The input must settle within the two tracking cycles (62.5 ns). The switches' ti
 under 2 ns at every corner, so you can drive VINP and VINN from any source whose own settling to
 a quarter LSB fits in that window with the arrays' 2.4 pF on each pin.
 
+Each trial's DAC step settles in the high half of its cycle. The controller's new word reaches
+the drivers about 4.5 ns after the rising edge, and each bottom plate then settles through its
+driver units with a time constant of about 1.6 ns at ss_hot, the slowest corner, so the
+comparator clock rises at the falling edge with the residue settled. At that rise the top-plate
+difference lies within the settling_error figure below of its value in the same frame with the
+clock held 30 ns longer, over every trial after the MSB of conversions at +1.13 V and -1.13 V and
+the MSB trial half an LSB over mid-scale, at every corner and still so at reltol 1e-5
+(`doc/settling.md`). At the hot corners most of that figure is not the DAC: while the comparators
+reset, their floating tail nodes charge through the input devices and pull the higher plate up by
+a fraction of a millivolt, more the larger the residue, so it is largest on trials 20 LSB or more
+from a transition, where it can't change a decision. In the held runs of `make settling-record`
+at revision 98f3b27 the plate difference of the worst trial still moves by 0.010 LSB at ff_hot
+and ff_low, and 0.007 LSB at ss_hot, between 25 ns after the edge, when the DAC has settled to a
+millionth of its step, and the held clock's rise.
+
 ![Conversion timing](timing.png)
 
 The diagram is one frame of a transistor run at tt with vd = 20 mV (`benches/waveforms.sp`, the
@@ -114,16 +129,16 @@ controller's remaining unflagged case.
 
 ## Characteristics
 
-Every figure below comes from the CI run of revision 10bdacc on 2026-12-23 (`.ci/run` on a clean
-clone, which runs `signoff run` on `signoff/obelisk.toml`, `signoff/cmp_pair.toml` and
-`signoff/cdac.toml`). Each is the worst over the corners that its row names, at the corner given.
-The five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot
-(1.98 V, 125 C) and ff_low (1.62 V, 125 C), all with VREF = 1.2 V. In the transistor benches the
-comparator core and both capacitor arrays are their extractions from the drawn layout
-(capacitance only), and every other block its schematic with junction areas and estimated wire
-loads. This source is written "extracted core and arrays" below. The model rows take every
-parameter from block runs of the same kind at the same corner. The controller's outputs reach
-the analog blocks 4 ns after the clock edge in every transistor bench.
+Every figure below comes from the CI run of revision @CI_REV@ (`.ci/run` on a clean clone, which
+runs `signoff run` on `signoff/obelisk.toml` and on the five configurations of the drawn cells).
+Each is the worst over the corners that its row names, at the corner given. The five corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and
+ff_low (1.62 V, 125 C), all with VREF = 1.2 V. In the transistor benches the comparator core, both
+capacitor arrays, the input switches, the DAC drivers and the top switches are their extractions
+from the drawn layout (capacitance only), and the clock generator, divider and line drivers their
+schematics with junction areas and estimated wire loads. The model rows take every parameter from
+block runs of the same kind at the same corner. The controller's outputs reach the analog blocks
+4 ns after the clock edge in every transistor bench.
 
 <!-- results table: written by doc/results.py from report.json; do not edit by hand -->
 
@@ -175,6 +190,20 @@ Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean 
 
 <!-- end of results table -->
 
+The front end's cells each pass both DRC decks and LVS in their own configuration. The input
+switch unit (89 um2) spreads its on-resistance over 0.2 to 1.45 V by the ron_spread figure
+above, against 2.5 kOhm: the converter's tracking spread may be 0.7 ns at ss_cold, the source,
+the top switch and VCM's recovery take about 0.25 ns of it, and one unit charges 179 fF (16 unit
+capacitors at cap high). A regular-Vt unit spreads by 485 kOhm (`benches/tgate_ron.sp` at
+ss_cold on a copy with `tests/faults/regular_vt_input_switch.patch` applied, revision 98f3b27). The driver unit (233 um2) pulls up
+and down through its 4.5 kOhm resistor with 4.57 and 4.54 kOhm at tt, and the two stay within
+the ron_mismatch figure above of each other at tt, ss_cold, ff_hot, sf and fs, the worst at sf,
+where the fast PMOS and slow NMOS pull apart. A 10 % difference would add about 0.05 LSB of
+code-dependent kick. The top switch (430 um2) passes the open_switch_leak figure above out of a
+plate 0.25 V under VDD at ff_low; in `benches/top_switch_leak.sp` at ff_low an LVT PMOS in its
+place leaks 157 nA and a well left on VCM 273 nA (copies of the cell made for those runs, not
+kept as faults).
+
 The drawn core passes DRC in the PDK's KLayout deck and in Magic's full rules, its LVS matches 62
 devices and 7 ports, and it covers 1308 um2 (35.3 x 36.8 um). The drawn array passes both DRC
 decks, its LVS matches 342 devices and 11 ports, it covers 5354 um2 (71.2 x 75.2 um), and its
@@ -190,10 +219,23 @@ must be able to sink that current while PD is high. pd_current adds the two by m
 
 The conversion codes are whole numbers, so their margin shows in the edge rows: inputs 0.25 LSB
 either side of transitions convert right at every corner, and the code-dependent kickback stays
-within 0.067 LSB. The five mismatch samples all convert exactly, with each comparator's trip point
-between -3.3 and +2.6 mV at the pins. Untrimmed, a comparator's offset of 2.35 mV sigma at the
-pins is about 0.25 LSB, so a code beside a transition can still move by one in other samples. If
-your application needs a smaller offset error, calibrate it out at the chip level.
+within the kick_shift figure above.
+
+The offset row's figure is the sigma of the difference between the two comparators' trip points,
+with their inputs driven through 200 Ohm and each decision taken from a fresh reset, referred to
+the top plates. In the converter a comparator trips where the floating-plate search of
+`doc/trip_spread.md` finds it: over 30 mismatch samples at tt (`make trip-spread` at revision
+98f3b27), comparator A's trip point spreads 3.12 mV sigma and B's 3.33 mV sigma at the pins, from
+-6.2 to +8.1 mV, and their difference 4.79 mV. Three things separate the two figures. The offset
+row is referred to the plates, which swing by 0.71 of the input, so the same offset is 1.4 times
+larger at the pins; it is the difference of two comparators, 1.4 times one comparator's spread;
+and in the converter the plates float, so each comparator's kick and the other's move them during
+the decision, and each decision follows another a cycle earlier. Referred back to the plates, the
+converter's difference spreads 3.4 mV against the offset row's 2.65 mV, so the floating plates
+and the decision history add about 30 %, within what two sigmas from 30 samples each (13 %
+uncertain) can tell apart. Judge offset at the pins by the converter's figure: a trip point of
+1 LSB (9.4 mV) lies about three sigma out, so a code beside a transition can move by one in some
+parts. If your application needs a smaller offset error, calibrate it out at the chip level.
 
 The model agrees with the transistors code for code on both edge stimuli at every corner and on
 the five mismatch samples. Before the arrays were drawn, one mismatch sample gave one differing
@@ -240,6 +282,20 @@ Each side's array is 71.2 x 75.2 um. Its 255 bit units and the dummy are 2 x 2 u
 the 0.8 pF attenuation capacitor. The bottom plates are strapped on metal 2 under the plates, so
 no bottom-plate wire runs beside a top plate on metal 3. The picture was drawn by `make
 layout-png` from the GDS of `layout/cdac.tcl` at revision adf7491.
+
+## Front-end layout
+
+![tgate layout](tgate_layout.png) ![dac_driver layout](dac_driver_layout.png) ![top_switch layout](top_switch_layout.png)
+
+The input switch unit is 5.10 x 17.41 um, the driver unit 5.81 x 39.23 um and the top switch
+22.45 x 19.17 um, so that a slice of a switch and a driver is about 11 um wide and 40 um tall.
+Each n-well that the circuit steers sits in its own VSS guard ring with its steering devices: the
+input switch's well (35.7 um2), the driver's (91.2 um2) and the top switch's (228.6 um2), the
+last tied by an 8 um PMOS to VDD while the switch is open, with n-taps beside each of its twelve
+fingers, so that it recovers from a 100 fC strike within about 1 ns. The top switch's drains on
+TOP are shared between finger pairs: 31.7 um2 of PMOS and 2.6 um2 of NMOS drain lie on each top
+plate. The pictures were drawn by layout/plot_layout.py from the layouts of the scripts at
+revision 98f3b27.
 
 ## Real-number model
 

@@ -334,7 +334,8 @@ code in the CI run of 808373c.
 
 **The residue was still moving when the comparators decided.** With the controller's outputs
 4 ns after the edge, the drivers start about 4.5 ns into the cycle and the comparator clock rises
-at 15.9 ns. In a run at ss_cold with the clock held 40 ns longer in every decision cycle, the
+at 15.9 ns. In runs of revision 9684455 at ss_cold, converting +1.1 V, -1.1 V and mid-scale once
+as the converter runs and once with the clock held 40 ns longer in every decision cycle, the
 top-plate difference at the clock rise was up to 0.074 LSB at the comparator from its held value
 (0.094 LSB at ss_hot), in trials after the MSB. Each bottom plate settled with a time constant of
 3.1 ns at ss_cold and 3.5 ns at ss_hot, against the 1.5 ns that the driver was sized for. The
@@ -356,10 +357,14 @@ line drivers then lagged.
 
 **The held reference moves on its own.** While the comparators reset, their tail nodes float and
 the input devices charge them in weak inversion, so the higher top plate creeps up by about
-0.3 mV over 40 ns at ff_hot. The creep grows with the residue, and it is a floor of up to
-0.013 LSB in the settling figure at the hot corners on trials 20 LSB or more from a transition,
-where it can't move a decision. The held run therefore holds the clock 30 ns longer, the shortest
-time that settles the DAC to e^-10 of its step at the slowest corner.
+0.3 mV over 40 ns at ff_hot. The creep grows with the residue. In the held runs of `make
+settling-record` at revision 98f3b27 the worst trial's plate difference moves by 0.010 LSB at
+ff_hot between 25 ns after the edge, when the DAC has settled, and the held clock's rise, of a
+settling figure of 0.017 LSB there, on a trial 25 LSB from a transition where it can't move a
+decision. The held run therefore holds the clock 30 ns longer, the shortest time that the row
+allows and that settles the DAC to e^-10 of its step at the slowest corner. A tail node held
+high during reset would remove the creep; it would mean redrawing the comparator core, and was
+not done.
 
 ## Drawn front end
 
