@@ -16,6 +16,11 @@ vdn cm inn_src 105.46875m
 vstart start_src 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0)
 
+* solve with Sparse 1.3
+* With the strike sources' 0 V return sources, KLU took two to three times the Newton iterations,
+* ran a deck tenfold slower at ss_cold and once stopped on a time step too small at a latch strike.
+.option sparse
+
 * one strike a frame, frame 1 unstruck
 * Frame k takes its sample at the rising clock edge at 787.5 + 500 k ns, and cycle c of the frame
 * starts 31.25 (c - 2) ns later. Each window opens while its delayed trigger is inactive and closes

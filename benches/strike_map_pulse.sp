@@ -2,8 +2,7 @@
 
 * one strike, 100 fC with 5 ps and 50 ps time constants
 * SIGN 1 draws the charge from STRUCK and -1 pushes it in. It returns through SENSE, which the deck
-* ties to ground through a 0 V source. A sense source between STRUCK and the current source leaves a
-* node that only the source holds, and such nodes on the top plates slowed a deck tenfold at ss_cold.
+* ties to ground through a 0 V source that measures it.
 * The trigger is delayed by LAG seconds in the event domain, so the simulator places a time point on
 * the delayed edge. A timer that waits out a long delay by itself can step over the 5 ps rise in a
 * quiet stretch and lose or double the charge. The timer counts 1 V per ns while the delayed step is

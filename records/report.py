@@ -322,7 +322,7 @@ def strike_map(folder, revision):
         "the strike's doing. It lies 22.5 LSB above the MSB transition and far from both ends of the range,",
         "so a shifted plate moves the code by its whole shift without clipping. The residues that the",
         "comparators see for bits 7 to 0 are +22.5, -41.5, -9.5, +6.5, -1.5, +2.5, +0.5 and -0.5 LSB at the",
-        "pins (positive where the bit is 1), and one LSB at the pins is 6.6 mV at the comparator.",
+        "pins (positive where the bit is 1), and one LSB at the pins is about 6.6 mV at the comparator.",
         "",
         "Frame 1 is left alone and every later frame takes one strike. Each strike source is triggered by",
         "the net that governs its moment: CLKC or the struck comparator's own clock for a decision, the",

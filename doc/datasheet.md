@@ -91,9 +91,12 @@ the next cycle.
 | disagree | the opposite disagreement | UPSET is set and the bit is decided once more (agree: their bit; disagree: not DA) |
 | any disagreement with no cycle left for its re-decision | | the frame ends with VALID low, UPSET high and CODE unchanged |
 
-Eight bits and six re-decisions fill the 14 decision cycles exactly. Treat a frame with UPSET
-high and VALID high as a correct word in which a strike was caught, and a frame with UPSET high
-and VALID low as a lost sample.
+Eight bits and six re-decisions fill the 14 decision cycles exactly. For a strike inside one
+comparator (its integration and regeneration nodes, its own clock, its SR latch, and DA or DB up
+to the controller's read edge), treat a frame with UPSET high and VALID high as a correct word in
+which a strike was caught, and a frame with UPSET high and VALID low as a lost sample. A strike on
+a net that both comparators read moves both alike and is not flagged; see "Strikes outside the
+comparators" below.
 
 ![A caught strike](strike.png)
 
