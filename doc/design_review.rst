@@ -428,8 +428,13 @@ and extracted, and the controller's outputs 3.5 ns after the edge.
        its outcome, code error and the diffusion and well area on the net. The top switch's
        drains on TOP are shared between fingers (31.7 um2 of PMOS and 2.6 um2 of NMOS drain,
        against 55.7 and 4.6 um2 in the first netlist). The datasheet's upset section says which
-       strikes UPSET covers and gives the unflagged cross-section.
-     - ``doc/strike_map.md`` from ``make strike-map``; the datasheet's upset section.
+       strikes UPSET covers and gives the unflagged cross-section. At tt the top plates (4 LSB), a
+       bottom plate and an input switch's well (1 LSB each at the struck input) and CLK_INT
+       (7 LSB) gave wrong words with no flag, 604.8 um2 of diffusion and well with the top
+       switches' wells counted in their plates' share; DA, DB and the latches' other nodes were
+       caught, and the rest harmless.
+     - ``doc/strike_map.md`` from ``make strike-map`` at revision 870b95a; the datasheet's upset
+       section.
    * - R7-3
      - medium
      - The trip points that the converter sees spread wider (about 3.0 mV sigma per comparator
@@ -493,7 +498,8 @@ The eighth round was held on the plan for the settling repair and the drawn fron
        the top plate's cross-section. Every steered well (tgate, dac_driver, top_switch) is its
        own well inside a VSS guard ring.
      - ``signoff/top_switch.toml`` (open_switch_leak at ff_low, with a 100 fC well strike
-       printed by its bench); ``doc/strike_map.md``.
+       printed by its bench); ``doc/strike_map.md``, where 100 fC on either top switch's well
+       moved the plates by 5.7 mV at tt and left the word as it was.
    * - R8-5
      - medium
      - Extraction keeps fingers, and the front end is about two thirds of the macro's

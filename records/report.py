@@ -5,6 +5,7 @@ controller-upsets"""
 import argparse
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -360,30 +361,28 @@ def strike_map(folder, revision):
             lines += table(corner)
     lines += ["", "## Unflagged cross-section", ""]
     if counted:
-        lines += [
-            f"At tt the nets whose strike gave a wrong word with no flag hold {total:.1f} um2 of diffusion and",
-            f"well: {', '.join(label(net) for net in counted)}. A top plate counts its own side's top-switch",
-            "well, because that well couples onto the plate. Counted over every instance of each of these",
-            "nets in the macro (all the input switches' wells, for example), on the assumption that each",
-            f"behaves like the one struck, the cross-section is {every:.1f} um2.",
-        ]
+        lines += textwrap.wrap(
+            f"At tt the nets whose strike gave a wrong word with no flag hold {total:.1f} um2 of diffusion and "
+            f"well: {', '.join(label(net) for net in counted)}. A top plate counts its own side's top-switch "
+            "well, because that well couples onto the plate. Counted over every instance of each of these nets "
+            "in the macro (all the input switches' wells, for example), on the assumption that each behaves "
+            f"like the one struck, the cross-section is {every:.1f} um2.", 100)
     else:
         lines.append("At tt no strike gave a wrong word with no flag.")
     for corner in sorted(rows):
         if corner != "tt":
             counted_, total_, _ = cross_section(corner)
             nets = ", ".join(label(net) for net in counted_) or "none"
-            lines += ["", f"At {corner}, among the nets struck there, {total_:.1f} um2 gave a wrong word with no "
-                          f"flag ({nets})."]
+            lines += [""] + textwrap.wrap(f"At {corner}, among the nets struck there, {total_:.1f} um2 gave a "
+                                          f"wrong word with no flag ({nets}).", 100)
+    lines += ["", "## What UPSET covers", ""]
+    lines += textwrap.wrap(
+        "UPSET can only flag a strike that makes the two comparators disagree. At tt it was set for the "
+        f"strikes into these classes: {classes('tt', 'caught')}. These left the word as it was: "
+        f"{classes('tt', 'harmless')}. These gave a wrong word with UPSET low: {classes('tt', 'unflagged')}. "
+        "A word with VALID and UPSET high is therefore correct for the strikes that UPSET covers, and a "
+        "word with UPSET low can still be wrong after a strike into a class of the last list.", 100)
     lines += [
-        "",
-        "## What UPSET covers",
-        "",
-        "UPSET can only flag a strike that makes the two comparators disagree. At tt it was set for the",
-        f"strikes into these classes: {classes('tt', 'caught')}. These left the word as it was:",
-        f"{classes('tt', 'harmless')}. These gave a wrong word with UPSET low: {classes('tt', 'unflagged')}.",
-        "A word with VALID and UPSET high is therefore correct for the strikes that UPSET covers, and a",
-        "word with UPSET low can still be wrong after a strike into a class of the last list.",
         "",
         "## Runs",
         "",

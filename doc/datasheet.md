@@ -114,6 +114,26 @@ agrees. Over a slow full-scale ramp the model gives a false UPSET in 3.5 % of fr
 so count strikes from UPSET only against this background, and take VALID low as the only sign of
 a lost sample.
 
+### Strikes outside the comparators
+
+The pair catches what happens inside one comparator: its integration and regeneration nodes, its
+own clock, its SR latch, and DA or DB up to the controller's read edge. A strike on a net that both
+comparators read moves both alike, so they agree on the wrong bit. `doc/strike_map.md` (from `make
+strike-map` at revision 870b95a) strikes each class of net once with 100 fC at its worst moment:
+
+| Outcome at tt | Nets |
+|---|---|
+| caught (UPSET with the unstruck word) | DA and DB just before the read edge, each SR latch's other node |
+| harmless | the top switches' wells, a driver's well, a DAC line, VCM while tracking, CLKC, each comparator's own clock, the sampling phases |
+| wrong word, UPSET low | either top plate before or during the MSB decision (4 LSB), a bottom plate during a decision (1 LSB at the struck input, up to about 6 LSB at others), an input switch's well (1 LSB, up to about 2 LSB), CLK_INT (7 LSB, with VALID a cycle early) |
+
+The nets that gave a wrong word with no flag hold 604.8 um2 of diffusion and well, one instance
+of each, with each top switch's 228.6 um2 well counted in its plate's share; counted over every
+instance in the macro (40 input switch wells, for example) they hold 2046.4 um2. That is the
+macro's unflagged cross-section for 100 fC, against the comparators' nodes, which UPSET covers. A
+strike on CLK_INT is an extra clock edge for the controller, whose three register copies share
+that clock, so the vote does not cover it either.
+
 ### Upsets in the controller
 
 Every controller register is held three times and each copy loads the vote of the three next
