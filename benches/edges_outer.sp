@@ -25,7 +25,7 @@ tran 0.5n 4270n 0 0.5n
 
 * top plates and open top switches from the first sample on
 * The switch counts as open once its PMOS gate is within 5 % of VDD and its NMOS gate within 5 % of
-* VSS. switch_p and switch_n are the net drain current of every device of each top switch out of
+* VSS. switch_p and switch_n are the current of every device of each top switch out of
 * its plate. The model bench saves and sums them from the top_switch subcircuit of the netlist
 * that the run simulates, whose fingers are named by the extraction.
 let open = (v(xadc.top_enb) gt 0.95 * supply) * (v(xadc.top_en) lt 0.05 * supply) * (time gt 1280n)

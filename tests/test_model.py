@@ -374,18 +374,18 @@ def test_agreement_runs_the_model_without_noise(tmp_path):
     assert bench.compare(run_levels(tmp_path, noisy, Circuit.levels), Circuit.frames, 1.2)["model_diff_codes"] > 0
 
 
-def test_top_switch_current_follows_each_finger_to_its_drain():
+def test_top_switch_current_takes_every_finger_on_top():
     netlist = (CASES / "top_switch_fingers.spice").read_text()
     terms = bench.top_switch_current(netlist, "xp")
-    assert terms == ["- @m.xadc.xp.xtop.x0.msky130_fd_pr__pfet_01v8[id]",
-                     "+ @m.xadc.xp.xtop.x1.msky130_fd_pr__pfet_01v8[id]",
-                     "+ @m.xadc.xp.xtop.x2.msky130_fd_pr__nfet_01v8[id]"]
+    assert terms == ["@m.xadc.xp.xtop.x0.msky130_fd_pr__pfet_01v8[id]",
+                     "@m.xadc.xp.xtop.x1.msky130_fd_pr__pfet_01v8[id]",
+                     "@m.xadc.xp.xtop.x2.msky130_fd_pr__nfet_01v8[id]"]
 
 
 def test_top_switch_current_of_the_schematic():
     terms = bench.top_switch_current((ROOT / "spice/top_switch.spice").read_text(), "xn")
-    assert terms == ["+ @m.xadc.xn.xtop.xmp.msky130_fd_pr__pfet_01v8[id]",
-                     "+ @m.xadc.xn.xtop.xmn.msky130_fd_pr__nfet_01v8[id]"]
+    assert terms == ["@m.xadc.xn.xtop.xmp.msky130_fd_pr__pfet_01v8[id]",
+                     "@m.xadc.xn.xtop.xmn.msky130_fd_pr__nfet_01v8[id]"]
 
 
 def test_top_switch_current_refuses_other_elements():
@@ -396,3 +396,12 @@ def test_top_switch_current_refuses_other_elements():
 def test_top_switch_current_needs_the_subcircuit():
     with pytest.raises(bench.BenchError, match="no top_switch"):
         bench.top_switch_current("* empty\n", "xp")
+
+
+def test_top_switch_current_sums_magnitudes():
+    text = bench.with_top_switch_currents("* deck\n.control\nsave v(a)\ntran 1n 10n\nprint x\n.endc\n",
+                                         (CASES / "top_switch_fingers.spice").read_text())
+    assert ("let switch_p = abs(@m.xadc.xp.xtop.x0.msky130_fd_pr__pfet_01v8[id]) + "
+            "abs(@m.xadc.xp.xtop.x1.msky130_fd_pr__pfet_01v8[id]) + "
+            "abs(@m.xadc.xp.xtop.x2.msky130_fd_pr__nfet_01v8[id])") in text
+    assert text.index("save @m.") < text.index("tran 1n") < text.index("let switch_p")

@@ -336,10 +336,13 @@ def sndr(corner, params_path):
 
 
 def top_switch_current(netlist, side):
-    """ngspice's expression for the net device current out of TOP through one side's top switch.
+    """ngspice's terms for the device current out of TOP through one side's top switch.
 
     The devices are read from the top_switch subcircuit that the run simulates, so that the same
-    deck serves the schematic and the extracted fingers, whose names and orientations differ."""
+    deck serves the schematic and the extracted fingers, whose names differ. Every device with a
+    terminal on TOP lies between TOP and VCM, so all of them carry the plate's current the same
+    way, and ngspice gives a MOSFET's id in the sense of its conduction whichever terminal the
+    netlist names its drain, so the terms are the devices' magnitudes."""
     found = re.search(r"^\.subckt\s+top_switch\s+(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not found:
         raise BenchError("the simulated netlist holds no top_switch subcircuit")
@@ -356,10 +359,11 @@ def top_switch_current(netlist, side):
         if not model.startswith("sky130_fd_pr__") or "fet" not in model:
             raise BenchError(f"top_switch holds an instance {fields[0]} of {fields[5]}, not a MOSFET")
         probe = f"@m.xadc.{side}.xtop.{name}.m{model}[id]"
-        if drain == "TOP":
-            terms.append(f"+ {probe}")
-        elif source == "TOP":
-            terms.append(f"- {probe}")
+        if "TOP" in (drain, source):
+            if "VCM" not in (drain, source):
+                raise BenchError(f"top_switch's {fields[0]} joins TOP to {source if drain == 'TOP' else drain}, "
+                                 "not to VCM")
+            terms.append(probe)
     if not terms:
         raise BenchError("no device of top_switch has a terminal on TOP")
     return terms
@@ -368,12 +372,12 @@ def top_switch_current(netlist, side):
 def with_top_switch_currents(text, netlist):
     """The deck with each top switch's net device current out of its plate saved and named switch_p, switch_n."""
     sides = {"switch_p": top_switch_current(netlist, "xp"), "switch_n": top_switch_current(netlist, "xn")}
-    probes = [term[2:] for terms in sides.values() for term in terms]
+    probes = [term for terms in sides.values() for term in terms]
     start = text.find("\n.control\n")
     run = text.find("\ntran ", start)
     if start < 0 or run < 0:
         raise BenchError("the deck has no control section with a transient to measure the top switches in")
-    lets = "\n".join(f"let {name} = {' '.join(terms).removeprefix('+ ')}" for name, terms in sides.items())
+    lets = "\n".join(f"let {name} = {' + '.join(f'abs({term})' for term in terms)}" for name, terms in sides.items())
     end_of_run = text.find("\n", run + 1)
     return (text[:run] + "\nsave " + " ".join(probes) + text[run:end_of_run + 1] + lets + "\n"
             + text[end_of_run + 1:])

@@ -60,7 +60,7 @@ clocks after that.
 
 <!-- results table: written by doc/results.py from report.json; do not edit by hand -->
 
-Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean clone).
+Every figure below is from the CI run of revision 870b95a (`.ci/run` on a clean clone). Each is the worst over the corners that its row runs at, named with the corner where it occurred. Rows of the logic, controller-upset and flow benches run once and show tt; the flow times its own Liberty corners.
 
 | Configuration | Row | Figure | Limit | Worst corner | Status |
 |---|---|---|---|---|---|
@@ -71,30 +71,31 @@ Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean 
 | obelisk | offset_difference | 2.653351 mV | at most 6 | tt, sigma of 30 samples | pass |
 | obelisk | decision_time | 1.97652 ns | at most 4 | ss_cold (worst of 2) | pass |
 | obelisk | wakeup | 1.57925 us | at most 2 | tt (worst of 5) | pass |
-| obelisk | power | 107.2724 uW | at most 350 | tt | pass |
-| obelisk | sndr | 49.3411 dB | at least 46 | ss_cold (worst of 5) | pass |
+| obelisk | power | 133.7787 uW | at most 350 | tt | pass |
+| obelisk | sndr | 49.3489 dB | at least 46 | ss_cold (worst of 5) | pass |
 | obelisk | model_agreement | 0 LSB | at most 1 | tt (worst of 5) | pass |
 | obelisk | logic_bench | 0 | at most 0 | tt | pass |
 | obelisk | reset_unknowns | 0 | at most 0 | tt | pass |
 | obelisk | setup_slack | 0.546 ns | at least 0 | tt | pass |
 | obelisk | hold_slack | 0.274 ns | at least 0 | tt | pass |
 | obelisk | route_violations | 0 | at most 0 | tt | pass |
-| obelisk | track_tau | 1.74176 ns | at most 8 | ss_cold (worst of 5) | pass |
-| obelisk | track_tau_spread | 0.498154 ns | at most 0.7 | ss_cold (worst of 5) | pass |
-| obelisk | track_top_peak | -0.403705 V | at most 0.3 | ss_cold (worst of 5) | pass |
-| obelisk | track_off_leak | 0.252004 uA | at most 1 | ff_low (worst of 5) | pass |
+| obelisk | track_tau | 1.90237 ns | at most 8 | ss_cold (worst of 5) | pass |
+| obelisk | track_tau_spread | 0.544117 ns | at most 0.7 | ss_cold (worst of 5) | pass |
+| obelisk | track_top_peak | -0.427256 V | at most 0.3 | ss_cold (worst of 5) | pass |
+| obelisk | track_off_leak | 0.251997 uA | at most 1 | ff_low (worst of 5) | pass |
 | obelisk | conversion_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | conversion_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
-| obelisk | conversion_mismatch | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | conversion_mismatch | 1 LSB | at most 1 | tt (worst of 5) | pass |
 | obelisk | model_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | model_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | model_mismatch | 0 | at most 0 | tt (worst of 5) | pass |
-| obelisk | top_switch_leak | 2.02316 nA | at most 20 | ff_low (worst of 5) | pass |
-| obelisk | kick_shift | 0.0666667 LSB | at most 0.1 | ff_hot (worst of 5) | pass |
+| obelisk | top_switch_leak | 1.04075e-12 nA | at most 20 | ff_low (worst of 5) | pass |
+| obelisk | kick_shift | 0.0733333 LSB | at most 0.1 | ff_low (worst of 5) | pass |
 | obelisk | strike_false_upset | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | controller_output_delay | 0.525 ns | at least 0 | tt | pass |
 | obelisk | controller_wrong_words | 0 | at most 0 | tt | pass |
 | obelisk | controller_unrepaired | 0 | at most 0 | tt | pass |
+| obelisk | settling_error | 0.01702 LSB | at most 0.02 | ff_hot (worst of 5) | pass |
 | obelisk | strike_regen | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | verdict | PASS | | | |
 | cmp_pair | drc of cmp_pair | no violation |  |  | pass |
@@ -105,6 +106,18 @@ Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean 
 | cdac | lvs of cdac | 342 devices and 11 ports match |  |  | pass |
 | cdac | weight_error | 0.0392603 LSB | at most 0.1 | ff_hot (worst of 3) | pass |
 | cdac | verdict | PASS | | | |
+| tgate | drc of tgate | no violation |  |  | pass |
+| tgate | lvs of tgate | 5 devices and 6 ports match |  |  | pass |
+| tgate | ron_spread | 1.6199 kOhm | at most 2.5 | ss_cold | pass |
+| tgate | verdict | PASS | | | |
+| dac_driver | drc of dac_driver | no violation |  |  | pass |
+| dac_driver | lvs of dac_driver | 7 devices and 6 ports match |  |  | pass |
+| dac_driver | ron_mismatch | 2.396621 % | at most 5 | sf (worst of 5) | pass |
+| dac_driver | verdict | PASS | | | |
+| top_switch | drc of top_switch | no violation |  |  | pass |
+| top_switch | lvs of top_switch | 4 devices and 6 ports match |  |  | pass |
+| top_switch | open_switch_leak | 5.482507 nA | at most 20 | ff_low | pass |
+| top_switch | verdict | PASS | | | |
 
 <!-- end of results table -->
 
@@ -145,6 +158,25 @@ one.
 | `tests/faults/dummy_on_b1.patch` | the array's dummy unit wired to the B1 line, in layout and schematic alike | sndr, through the weights that the model bench extracts |
 | `tests/faults/unflagged_opposite_disagreement.patch` | the opposite disagreement taken as not DA without UPSET | logic_bench |
 | `tests/faults/unvoted_register.patch` | each copy of the spare-cycle count loads its own next state, not the vote | controller_unrepaired |
+
+## DAC settling
+
+Each trial's DAC step must settle in the high half of its cycle, after the controller's 4 ns
+output delay, before the comparator clock rises at the falling edge. With the arrays drawn, the
+bottom-plate straps added 60 to 100 fF to the 180 fF of unit capacitors on each driver unit, and
+the plates settled with 3.1 ns at ss_cold and 3.5 ns at ss_hot, so the top-plate difference was
+up to 0.09 LSB at the comparator from its settled value when the comparators decided. Each driver
+unit is now two of the first cut's units in parallel (a 4.5 kOhm resistor and switches twice as
+wide), with the driver enables and the DAC line drivers doubled, and the settling_error row holds
+the difference to 0.02 LSB at every corner (`benches/settling.py`, `doc/settling.md`). The
+comparator clock's timing is unchanged, so the decision keeps the whole low half of the cycle.
+
+The repair costs power: 133.8 uW at tt in the CI run of 870b95a against 107.3 uW in that of
+10bdacc, from charging the wider switches' gates and the doubled buffers. The switches' share of
+each unit's path is unchanged, so the pull-up still matches the pull-down within 2.4 % (sf) and
+the code-dependent kick stays within the kick_shift figure above; it moved from 0.067 LSB at
+ff_hot to 0.073 LSB at ff_low between the two runs, within about one step of the kick bench's
+search.
 
 ## Hardened controller
 

@@ -152,7 +152,7 @@ controller's remaining unflagged case.
 
 ## Characteristics
 
-Every figure below comes from the CI run of revision @CI_REV@ (`.ci/run` on a clean clone, which
+Every figure below comes from the CI run of revision 870b95a (`.ci/run` on a clean clone, which
 runs `signoff run` on `signoff/obelisk.toml` and on the five configurations of the drawn cells).
 Each is the worst over the corners that its row names, at the corner given. The five corners are
 tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and
@@ -165,7 +165,7 @@ block runs of the same kind at the same corner. The controller's outputs reach t
 
 <!-- results table: written by doc/results.py from report.json; do not edit by hand -->
 
-Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean clone).
+Every figure below is from the CI run of revision 870b95a (`.ci/run` on a clean clone). Each is the worst over the corners that its row runs at, named with the corner where it occurred. Rows of the logic, controller-upset and flow benches run once and show tt; the flow times its own Liberty corners.
 
 | Configuration | Row | Figure | Limit | Worst corner | Status |
 |---|---|---|---|---|---|
@@ -176,30 +176,31 @@ Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean 
 | obelisk | offset_difference | 2.653351 mV | at most 6 | tt, sigma of 30 samples | pass |
 | obelisk | decision_time | 1.97652 ns | at most 4 | ss_cold (worst of 2) | pass |
 | obelisk | wakeup | 1.57925 us | at most 2 | tt (worst of 5) | pass |
-| obelisk | power | 107.2724 uW | at most 350 | tt | pass |
-| obelisk | sndr | 49.3411 dB | at least 46 | ss_cold (worst of 5) | pass |
+| obelisk | power | 133.7787 uW | at most 350 | tt | pass |
+| obelisk | sndr | 49.3489 dB | at least 46 | ss_cold (worst of 5) | pass |
 | obelisk | model_agreement | 0 LSB | at most 1 | tt (worst of 5) | pass |
 | obelisk | logic_bench | 0 | at most 0 | tt | pass |
 | obelisk | reset_unknowns | 0 | at most 0 | tt | pass |
 | obelisk | setup_slack | 0.546 ns | at least 0 | tt | pass |
 | obelisk | hold_slack | 0.274 ns | at least 0 | tt | pass |
 | obelisk | route_violations | 0 | at most 0 | tt | pass |
-| obelisk | track_tau | 1.74176 ns | at most 8 | ss_cold (worst of 5) | pass |
-| obelisk | track_tau_spread | 0.498154 ns | at most 0.7 | ss_cold (worst of 5) | pass |
-| obelisk | track_top_peak | -0.403705 V | at most 0.3 | ss_cold (worst of 5) | pass |
-| obelisk | track_off_leak | 0.252004 uA | at most 1 | ff_low (worst of 5) | pass |
+| obelisk | track_tau | 1.90237 ns | at most 8 | ss_cold (worst of 5) | pass |
+| obelisk | track_tau_spread | 0.544117 ns | at most 0.7 | ss_cold (worst of 5) | pass |
+| obelisk | track_top_peak | -0.427256 V | at most 0.3 | ss_cold (worst of 5) | pass |
+| obelisk | track_off_leak | 0.251997 uA | at most 1 | ff_low (worst of 5) | pass |
 | obelisk | conversion_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | conversion_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
-| obelisk | conversion_mismatch | 0 LSB | at most 1 | tt (worst of 5) | pass |
+| obelisk | conversion_mismatch | 1 LSB | at most 1 | tt (worst of 5) | pass |
 | obelisk | model_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | model_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | model_mismatch | 0 | at most 0 | tt (worst of 5) | pass |
-| obelisk | top_switch_leak | 2.02316 nA | at most 20 | ff_low (worst of 5) | pass |
-| obelisk | kick_shift | 0.0666667 LSB | at most 0.1 | ff_hot (worst of 5) | pass |
+| obelisk | top_switch_leak | 1.04075e-12 nA | at most 20 | ff_low (worst of 5) | pass |
+| obelisk | kick_shift | 0.0733333 LSB | at most 0.1 | ff_low (worst of 5) | pass |
 | obelisk | strike_false_upset | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | controller_output_delay | 0.525 ns | at least 0 | tt | pass |
 | obelisk | controller_wrong_words | 0 | at most 0 | tt | pass |
 | obelisk | controller_unrepaired | 0 | at most 0 | tt | pass |
+| obelisk | settling_error | 0.01702 LSB | at most 0.02 | ff_hot (worst of 5) | pass |
 | obelisk | strike_regen | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | verdict | PASS | | | |
 | cmp_pair | drc of cmp_pair | no violation |  |  | pass |
@@ -210,6 +211,18 @@ Every figure below is from the CI run of revision 10bdacc (`.ci/run` on a clean 
 | cdac | lvs of cdac | 342 devices and 11 ports match |  |  | pass |
 | cdac | weight_error | 0.0392603 LSB | at most 0.1 | ff_hot (worst of 3) | pass |
 | cdac | verdict | PASS | | | |
+| tgate | drc of tgate | no violation |  |  | pass |
+| tgate | lvs of tgate | 5 devices and 6 ports match |  |  | pass |
+| tgate | ron_spread | 1.6199 kOhm | at most 2.5 | ss_cold | pass |
+| tgate | verdict | PASS | | | |
+| dac_driver | drc of dac_driver | no violation |  |  | pass |
+| dac_driver | lvs of dac_driver | 7 devices and 6 ports match |  |  | pass |
+| dac_driver | ron_mismatch | 2.396621 % | at most 5 | sf (worst of 5) | pass |
+| dac_driver | verdict | PASS | | | |
+| top_switch | drc of top_switch | no violation |  |  | pass |
+| top_switch | lvs of top_switch | 4 devices and 6 ports match |  |  | pass |
+| top_switch | open_switch_leak | 5.482507 nA | at most 20 | ff_low | pass |
+| top_switch | verdict | PASS | | | |
 
 <!-- end of results table -->
 
