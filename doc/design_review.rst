@@ -504,9 +504,11 @@ The eighth round was held on the plan for the settling repair and the drawn fron
      - medium
      - Extraction keeps fingers, and the front end is about two thirds of the macro's
        transistors, so extracted benches could run past 8 minutes.
-     - The driver's and the top switch's parallel fingers are merged after extraction
-       (``layout/merge_fingers.py``), each finger in the same width bin as its merged device,
-       and the tgate is drawn with single fingers, so the converter benches keep the
-       schematic's device count. The edge stimuli run inside ``agree`` beside one set of block
-       runs.
+     - The input switch and the driver draw each device as one finger of the schematic's width,
+       because the kit's models depend on a finger's width: the first drawn cells, with fingers
+       of half the width, took the tracking spread at ss_cold from 0.53 to 0.62 to 0.65 ns, and
+       merging the extracted fingers simulated another device, so no merge is made. The top
+       switch's twelve fingers are simulated as drawn. The edge stimuli run inside ``agree``
+       beside one set of block runs. strike8 and agree still run past 8 minutes inside CI,
+       which ``signoff/pending`` lists.
      - CI time on a clean clone; ``doc/cpu_times.md``.

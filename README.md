@@ -60,7 +60,7 @@ clocks after that.
 
 <!-- results table: written by doc/results.py from report.json; do not edit by hand -->
 
-Every figure below is from the CI run of revision 870b95a (`.ci/run` on a clean clone). Each is the worst over the corners that its row runs at, named with the corner where it occurred. Rows of the logic, controller-upset and flow benches run once and show tt; the flow times its own Liberty corners.
+Every figure below is from the CI run of revision 71b418f (`.ci/run` on a clean clone). Each is the worst over the corners that its row runs at, named with the corner where it occurred. Rows of the logic, controller-upset and flow benches run once and show tt; the flow times its own Liberty corners.
 
 | Configuration | Row | Figure | Limit | Worst corner | Status |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Every figure below is from the CI run of revision 870b95a (`.ci/run` on a clean 
 | obelisk | model_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | model_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | model_mismatch | 0 | at most 0 | tt (worst of 5) | pass |
-| obelisk | top_switch_leak | 1.04075e-12 nA | at most 20 | ff_low (worst of 5) | pass |
+| obelisk | top_switch_leak | 2.80421 nA | at most 20 | ff_low (worst of 5) | pass |
 | obelisk | kick_shift | 0.0733333 LSB | at most 0.1 | ff_low (worst of 5) | pass |
 | obelisk | strike_false_upset | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | controller_output_delay | 0.525 ns | at least 0 | tt | pass |
@@ -171,7 +171,7 @@ wide), with the driver enables and the DAC line drivers doubled, and the settlin
 the difference to 0.02 LSB at every corner (`benches/settling.py`, `doc/settling.md`). The
 comparator clock's timing is unchanged, so the decision keeps the whole low half of the cycle.
 
-The repair costs power: 133.8 uW at tt in the CI run of 870b95a against 107.3 uW in that of
+The repair costs power: 133.8 uW at tt in the CI run of 71b418f against 107.3 uW in that of
 10bdacc, from charging the wider switches' gates and the doubled buffers. The switches' share of
 each unit's path is unchanged, so the pull-up still matches the pull-down within 2.4 % (sf) and
 the code-dependent kick stays within the kick_shift figure above; it moved from 0.067 LSB at

@@ -152,7 +152,7 @@ controller's remaining unflagged case.
 
 ## Characteristics
 
-Every figure below comes from the CI run of revision 870b95a (`.ci/run` on a clean clone, which
+Every figure below comes from the CI run of revision 71b418f (`.ci/run` on a clean clone, which
 runs `signoff run` on `signoff/obelisk.toml` and on the five configurations of the drawn cells).
 Each is the worst over the corners that its row names, at the corner given. The five corners are
 tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and
@@ -165,7 +165,7 @@ block runs of the same kind at the same corner. The controller's outputs reach t
 
 <!-- results table: written by doc/results.py from report.json; do not edit by hand -->
 
-Every figure below is from the CI run of revision 870b95a (`.ci/run` on a clean clone). Each is the worst over the corners that its row runs at, named with the corner where it occurred. Rows of the logic, controller-upset and flow benches run once and show tt; the flow times its own Liberty corners.
+Every figure below is from the CI run of revision 71b418f (`.ci/run` on a clean clone). Each is the worst over the corners that its row runs at, named with the corner where it occurred. Rows of the logic, controller-upset and flow benches run once and show tt; the flow times its own Liberty corners.
 
 | Configuration | Row | Figure | Limit | Worst corner | Status |
 |---|---|---|---|---|---|
@@ -194,7 +194,7 @@ Every figure below is from the CI run of revision 870b95a (`.ci/run` on a clean 
 | obelisk | model_edges_outer | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | model_edges_inner | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | model_mismatch | 0 | at most 0 | tt (worst of 5) | pass |
-| obelisk | top_switch_leak | 1.04075e-12 nA | at most 20 | ff_low (worst of 5) | pass |
+| obelisk | top_switch_leak | 2.80421 nA | at most 20 | ff_low (worst of 5) | pass |
 | obelisk | kick_shift | 0.0733333 LSB | at most 0.1 | ff_low (worst of 5) | pass |
 | obelisk | strike_false_upset | 0 | at most 0 | tt (worst of 5) | pass |
 | obelisk | controller_output_delay | 0.525 ns | at least 0 | tt | pass |
@@ -373,8 +373,9 @@ little nearer the fresh value, which the model does not show.
 
 ### Agreement with the transistors
 
-The edges_outer and edges_inner benches convert their six inputs, 0.25 LSB either side of
-transitions, on the transistors and then on the model with the parameters of the same corner,
+The agree bench converts the six conv6 inputs and the two edge stimuli (six inputs each, 0.25 LSB
+either side of transitions), each in its own transistor run beside one set of block runs, and then
+on the model with the parameters of the same corner,
 and the model_edges_outer and model_edges_inner rows count the codes that differ. The comparison
 runs the model with its comparator and kT/C noise off, because ngspice's devices make no noise
 in a transient run. Moving both trip points by 1 LSB of input gives 5 and 6 differing codes on
