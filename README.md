@@ -165,7 +165,8 @@ Each trial's DAC step must settle in the high half of its cycle, after the contr
 output delay, before the comparator clock rises at the falling edge. With the arrays drawn, the
 bottom-plate straps added 60 to 100 fF to the 180 fF of unit capacitors on each driver unit, and
 the plates settled with 3.1 ns at ss_cold and 3.5 ns at ss_hot, so the top-plate difference was
-up to 0.09 LSB at the comparator from its settled value when the comparators decided. Each driver
+up to 0.09 LSB at the comparator from its settled value when the comparators decided (runs of
+revision 9684455 with the clock held 40 ns longer, described in `doc/failures.md`). Each driver
 unit is now two of the first cut's units in parallel (a 4.5 kOhm resistor and switches twice as
 wide), with the driver enables and the DAC line drivers doubled, and the settling_error row holds
 the difference to 0.02 LSB at every corner (`benches/settling.py`, `doc/settling.md`). The
@@ -282,7 +283,7 @@ and each well is labelled (WELL), so that a strike bench reaches it. The input s
 driver draw each device as one finger of the schematic's width, because the kit's models depend
 on a finger's width (see `doc/failures.md`).
 
-| Cell | Size | Plan | Printed by its script |
+| Cell | Size | Plan | Printed by its script at revision 98f3b27 |
 |---|---|---|---|
 | tgate | 5.10 x 17.41 um | one 12/0.5 um LVT PMOS finger in the steered well with xmwp and its n-tap, the 3.2/0.5 um LVT NMOS and xmwn in the substrate below, xmwh in a VDD well of its own; A on met2 at the west edge, B on met2 at the east edge | steered well 35.7 um2, diffusion 4.65 um2 on A and 4.41 um2 on B |
 | dac_driver | 5.81 x 39.23 um | the two 36/0.35 um LVT PMOS as one series stack of two fingers (VREF, RAIL, DRIVE) with the well's steering PMOS above it in the same well; the NMOS stack and the 0.69 x 7.8 um res_high_po between DRIVE and OUT in a second VSS ring | steered well 91.2 um2, no diffusion on OUT, 11.8 um2 on DRIVE |
