@@ -40,8 +40,11 @@ the trial bit is not DA.
 | next 0 rising edge | CODE, VALID and UPSET are updated for this frame |
 
 The input must settle within the two tracking cycles (62.5 ns). The switches' time constant is
-under 2 ns at every corner, so you can drive VINP and VINN from any source whose own settling to
-a quarter LSB fits in that window with the arrays' 2.4 pF on each pin.
+under 2 ns at every corner. The conversion benches drive each pin through 200 Ohm. While the arrays
+track, each pin loads the source with more than the arrays' 2.4 pF, because the input switches,
+the drivers' outputs and the array's wiring add to it. A source sized for 2.4 pF alone settles
+too slowly: in a transistor run of the whole macro outside the project's benches, 3.7 kOhm per
+pin gave codes several LSB off.
 
 Each trial's DAC step settles in the high half of its cycle. The controller's new word reaches
 the drivers about 4.5 ns after the rising edge, and each bottom plate then settles through its
@@ -67,6 +70,10 @@ first rising edge of the next frame. DAC6 is the second trial, cleared one cycle
 DA was high.
 
 ## Wake-up and power-down
+
+Hold PD high while VDD comes up, and release it once the supply has settled, because PD is the
+controller's only reset. With PD low through power-up, the first words can be wrong with VALID
+high.
 
 PD high resets the controller at once (CODE = 0, VALID = 0, UPSET = 0, no pending START), stops
 the clock at the CLK input, turns off the common-mode divider, opens every switch and holds the
