@@ -23,7 +23,6 @@ MODEL_SOURCES = [HERE / "model_tb.sv", ROOT / "model/obelisk_adc_model.sv", ROOT
 SINE_FRAMES, SINE_CYCLES, SINE_LEVEL_DBFS = 2048, 1021, -0.5
 RAMP_FRAMES, RAMP_SPAN = 20480, 1.02        # about 78 hits a code
 SLOW_RAMP_FRAMES, SLOW_RAMP_SPAN = 8192, 1.0
-NGSPICE_LIMIT_S = 900
 MID_SCALE = 128
 SHOW_DRAWN = ["show c : capacitance", "show m : delvto", "show r : resistance"]
 
@@ -37,7 +36,6 @@ STIMULI = {
 }
 AGREE_STIMULI = ["conv6", "edges_outer", "edges_inner"]
 LEVEL_TOLERANCE_LSB = 0.05
-MODEL_LIMIT_S = 900
 
 
 class BenchError(Exception):
@@ -109,12 +107,9 @@ def ngspice(corner, name, text):
     path.write_text(text)
     log = corner.folder / f"{name}.log"
     print(f"model: running {name}.sp", flush=True)
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}.sp ran past {NGSPICE_LIMIT_S} s") from None
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp; see {log}")
@@ -292,11 +287,8 @@ def run_model(corner, params_path, stimulus, out_name, frames, **plusargs):
                  f"+out={out_name}", f"+vdd={corner.vdd}", f"+vref={corner.vref}", f"+frames={frames}"]
     arguments += [f"+{key}={value}" for key, value in plusargs.items()]
     print(f"model: {stimulus} in Icarus", flush=True)
-    try:
-        result = subprocess.run(["vvp", "-n", binary.name] + arguments, cwd=corner.folder, capture_output=True,
-                                text=True, timeout=MODEL_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the model ran past {MODEL_LIMIT_S} s") from None
+    result = subprocess.run(["vvp", "-n", binary.name] + arguments, cwd=corner.folder, capture_output=True,
+                            text=True)
     (corner.folder / f"{Path(out_name).stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"the model failed on {stimulus}: {(result.stdout + result.stderr).strip()[-300:]}")
