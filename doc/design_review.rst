@@ -509,6 +509,7 @@ The eighth round was held on the plan for the settling repair and the drawn fron
        of half the width, took the tracking spread at ss_cold from 0.53 to 0.62 to 0.65 ns, and
        merging the extracted fingers simulated another device, so no merge is made. The top
        switch's twelve fingers are simulated as drawn. The edge stimuli run inside ``agree``
-       beside one set of block runs. strike8 and agree still run past 8 minutes inside CI,
-       which ``signoff/pending`` lists.
+       beside one set of block runs. agree and strike8 still run past 8 minutes inside CI,
+       and in the CI run of e53ecee so did conv6 at ss_cold and flow, which
+       ``signoff/pending`` lists.
      - CI time on a clean clone; ``doc/cpu_times.md``.
