@@ -256,16 +256,18 @@ of the run was 0.70 in place of 0.625. It is now read before the first step.
 SNDR from 49.5 dB only to 47.3 dB at tt, against the 46 dB limit. The planted fault is the dummy
 unit tied to the B0 line, which gives 43.5 dB.
 
-**A CI run failed on a time limit of the bench's own.** The bench gave up on any ngspice or
-Icarus run that took more than 900 s. In the CI run of 7bda110 on this machine, agree's conv6
-run at tt took 782 s (five agree runs of four processes each ran at once). The project's next CI
-run of the same code took 2851 s in all against 2555 s, and failed in a sign-off configuration.
-Only the last lines of that run's output were kept, so which run failed was not read, but the
-900 s limit is the one that a slower machine reaches first. The bench has no time limit of its
-own now, so a run ends only when ngspice or Icarus ends or when signoff's time-out for the run
-is reached. signoff starts each bench's runs in the order in which the bench's rows first come,
-so the rows of the longest project benches (settling, strike_regen, conv6_mismatch and kick) now
-come first among the project's rows, and those runs no longer start last.
+**A CI run failed on a time limit of the bench's own.** The bench gave up on any ngspice or Icarus
+run that took more than 900 s. In the CI run of 7bda110 on this machine, agree's conv6 run at tt
+took 782 s (five agree runs of four processes each ran at once). The project's next CI run of the
+same code took 2851 s in all against 2555 s, and failed in a sign-off configuration. Only the last
+lines of that run's output were kept, so which run failed was not read, but the 900 s limit is the
+one that a slower machine reaches first. The bench has no time limit of its own now, so a run ends
+only when ngspice or Icarus ends or when signoff's time-out for the run is reached. In the CI run of
+e53ecee, on a slower machine, each of agree's fifteen transistor runs took 1129 to 1219 s, so the
+old limit would have failed every agree run. signoff starts each bench's runs in the order in which
+the bench's rows first come, so the rows of the longest project benches (settling, strike_regen,
+conv6_mismatch and kick) now come first among the project's rows, and those runs no longer start
+last.
 
 ## Controller flow
 
