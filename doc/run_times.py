@@ -38,11 +38,12 @@ def main(arguments=None):
         raise SystemExit(f"run_times: {options.spec} holds no runs")
     first = min(start for start, _ in spans.values())
     last = max(end for _, end in spans.values())
+    durations = {}
+    for (bench, run), (start, end) in spans.items():
+        durations.setdefault(bench, {})[run] = end - start
     print(f"spec runs from the first start to the last end: {last - first:.0f} s")
     print("bench | runs | tt (s) | slowest run (s) | sum of runs (s) | starts (s after the first)")
-    for bench in sorted({name for name, _ in spans}, key=lambda name: -sum(
-            end - start for (other, _), (start, end) in spans.items() if other == name)):
-        runs = {run: end - start for (name, run), (start, end) in spans.items() if name == bench}
+    for bench, runs in sorted(durations.items(), key=lambda item: -sum(item[1].values())):
         starts = sorted(spans[(bench, run)][0] - first for run in runs)
         slowest = max(runs, key=runs.get)
         tt = f"{runs['tt']:.0f}" if "tt" in runs else "-"
